@@ -8,8 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  := tt_27C_3v3
 CELLS   := ensor_core ensor_ota ensor_startup ensor_mirror ensor_integrator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim units signoff pending test sim clean
+.PHONY: all netlists cosim layout units signoff pending test sim clean
 
 # Whole circuit at typical
 all: netlists cosim
@@ -24,6 +26,13 @@ cosim: build/cosim/ensor_counter.vvp
 
 build/cosim/ensor_counter.vvp: rtl/ensor_counter.sv benches/ensor_counter_cosim.sv scripts/cosim.tcl
 	tclsh scripts/cosim.tcl
+
+# Drawn blocks, one Magic script each, written to build/gds
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
 units:
 	tclsh tests/all.tcl
