@@ -101,19 +101,19 @@ T {----------------------------------------} 1960 -280 0 0 0.22 0.22 {}
 C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R1 w=1u l=207u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -230 0 1 {name=l49 lab=va}
 C {lab_pin.sym} 2000 -170 0 1 {name=l50 lab=ve}
-T {PTAT: R2/R1 = 7.8 for zero TC} 2090 -212 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2000 -60 0 0 {name=R2A w=1u l=1620u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {PTAT: 6 units of 34.5u, R2/R1 = 7.83 for zero TC} 2090 -212 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2000 -60 0 0 {name=R2A w=1u l=1621.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -90 0 1 {name=l51 lab=va}
 C {lab_pin.sym} 2000 -30 0 1 {name=l52 lab=vss}
-T {CTAT, matched to R2B} 2090 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2000 80 0 0 {name=R2B w=1u l=1620u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CTAT: 47 units, interdigitated with R2B} 2090 -72 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2000 80 0 0 {name=R2B w=1u l=1621.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 50 0 1 {name=l53 lab=vb}
 C {lab_pin.sym} 2000 110 0 1 {name=l54 lab=vss}
-T {CTAT, matched to R2A} 2090 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2000 220 0 0 {name=R3 w=1u l=934u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {CTAT: 47 units, interdigitated with R2A} 2090 68 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 2000 220 0 0 {name=R3 w=1u l=931.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 190 0 1 {name=l55 lab=vref}
 C {lab_pin.sym} 2000 250 0 1 {name=l56 lab=vss}
-T {0.6 V at 2.5 uA} 2090 208 0 0 0.18 0.18 {}
+T {27 units: 0.6 V at 2.5 uA} 2090 208 0 0 0.18 0.18 {}
 T {----------------------------------------} 2560 -320 0 0 0.22 0.22 {}
 T {Bipolar array} 2560 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 2560 -280 0 0 0.22 0.22 {}
@@ -132,33 +132,9 @@ T {64 units, 8 times Q1} 2690 -72 0 0 0.18 0.18 {}
 T {selft=0 on every unit: self-heating is under 1 mK at 0.3 uA,} 2690 -40 0 0 0.18 0.18 {}
 T {and the thermal node stalls the operating point} 2690 -25 0 0 0.18 0.18 {}
 T {----------------------------------------} 3160 -320 0 0 0.22 0.22 {}
-T {Decoupling and wire loads} 3160 -300 0 0 0.22 0.22 {}
+T {Decoupling} 3160 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 3160 -280 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 -200 0 0 {name=CREF[1:0] w=44u l=44u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3200 -230 0 1 {name=l65 lab=vref}
 C {lab_pin.sym} 3200 -170 0 1 {name=l66 lab=vss}
 T {5.8 pF against comparator kickback} 3290 -212 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 -60 0 0 {name=CWVGP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3200 -90 0 1 {name=l67 lab=vgp}
-C {lab_pin.sym} 3200 -30 0 1 {name=l68 lab=vss}
-T {wire estimate} 3290 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 30 0 0 {name=CWVA model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3200 0 0 1 {name=l69 lab=va}
-C {lab_pin.sym} 3200 60 0 1 {name=l70 lab=vss}
-T {wire estimate} 3290 18 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 120 0 0 {name=CWVB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3200 90 0 1 {name=l71 lab=vb}
-C {lab_pin.sym} 3200 150 0 1 {name=l72 lab=vss}
-T {wire estimate} 3290 108 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 210 0 0 {name=CWVREF model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3200 180 0 1 {name=l73 lab=vref}
-C {lab_pin.sym} 3200 240 0 1 {name=l74 lab=vss}
-T {wire estimate} 3290 198 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 300 0 0 {name=CWVBN model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 3200 270 0 1 {name=l75 lab=vbn}
-C {lab_pin.sym} 3200 330 0 1 {name=l76 lab=vss}
-T {wire estimate} 3290 288 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 390 0 0 {name=CWVCP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3200 360 0 1 {name=l77 lab=vcp}
-C {lab_pin.sym} 3200 420 0 1 {name=l78 lab=vss}
-T {wire estimate} 3290 378 0 0 0.18 0.18 {}
