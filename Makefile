@@ -9,6 +9,7 @@ CORNER  := tt_27C_3v3
 CELLS   := ensor_core ensor_ota ensor_startup ensor_mirror ensor_integrator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim layout units signoff pending test sim clean
@@ -42,7 +43,7 @@ sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration whole; the pending list is printed whatever the verdict
-signoff: netlists cosim
+signoff: netlists cosim $(LAYOUTS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
