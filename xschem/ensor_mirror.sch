@@ -226,33 +226,9 @@ C {lab_pin.sym} 4580 640 0 0 {name=l127 lab=mirror_top}
 C {lab_pin.sym} 4620 640 0 1 {name=l128 lab=vss}
 T {off in operation, holds regout near 0.7 V when the loop rails} 4690 630 0 0 0.18 0.18 {}
 T {----------------------------------------} 5360 -320 0 0 0.22 0.22 {}
-T {Compensation and wire loads} 5360 -300 0 0 0.22 0.22 {}
+T {Compensation} 5360 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 5360 -280 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cmim.sym} 5400 -200 0 0 {name=CC model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 C {lab_pin.sym} 5400 -230 0 1 {name=l129 lab=regout}
 C {lab_pin.sym} 5400 -170 0 1 {name=l130 lab=vdda}
 T {2.4 pF, 58 deg or more at 80 uA} 5490 -210 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 5400 -60 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 5400 -90 0 1 {name=l131 lab=sense_gate}
-C {lab_pin.sym} 5400 -30 0 1 {name=l132 lab=vss}
-T {51 gates across the sense array} 5490 -70 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 5400 80 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5400 50 0 1 {name=l133 lab=copy}
-C {lab_pin.sym} 5400 110 0 1 {name=l134 lab=vss}
-T {copy unit to the input pair} 5490 70 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 5400 220 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5400 190 0 1 {name=l135 lab=regout}
-C {lab_pin.sym} 5400 250 0 1 {name=l136 lab=vss}
-T {amplifier output} 5490 210 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 5400 360 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 5400 330 0 1 {name=l137 lab=reggate}
-C {lab_pin.sym} 5400 390 0 1 {name=l138 lab=vss}
-T {cascode gate} 5490 350 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 5400 500 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5400 470 0 1 {name=l139 lab=iout}
-C {lab_pin.sym} 5400 530 0 1 {name=l140 lab=vss}
-T {route to the integrator} 5490 490 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 5400 640 0 0 {name=CW6 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 5400 610 0 1 {name=l141 lab=vdds}
-C {lab_pin.sym} 5400 670 0 1 {name=l142 lab=vss}
-T {sense array drains and the rail to the core} 5490 630 0 0 0.18 0.18 {}
