@@ -8,22 +8,22 @@
 # Widths are per finger. The input pair is given as in the schematic, total
 # width over its fingers.
 
-set unit_size       {w 2   l 8}          ;# MS, MC
-set cascode_size    {w 1   l 3}          ;# MK
-set pair_size       {w 160 l 10 ng 16}   ;# M1, M2
-set tail_size       {w 2   l 4}          ;# MT
-set fold_size       {w 12  l 20}         ;# M5A, M5B, M6A, M6B
-set fold_cascode_size   {w 8   l 4}          ;# M7, M8
-set load_size       {w 2   l 20}         ;# M9A, M9B, M10A, M10B
-set load_cascode_size   {w 2   l 4}          ;# M11, M12
-set clamp_size      {w 0.5 l 20}         ;# MCL
-set bias_size       {w 16  l 20}         ;# MBA, MBB
-set gate_bias_size  {w 8   l 20}         ;# MGS
-set gate_diode_size {w 1   l 8}          ;# MG
-set sink_size       {w 8   l 4}          ;# MNP1 to MNP4
-set vcp_sink_size   {w 2   l 4}          ;# MNC1 to MNC4
-set vcp_diode_size  {w 0.7 l 10}         ;# MCP
-set mim_size        {w 40  l 40}         ;# CC
+set unit_size         {w 2   l 8}          ;# MS, MC
+set cascode_size      {w 1   l 3}          ;# MK
+set pair_size         {w 160 l 10 ng 16}   ;# M1, M2
+set tail_size         {w 2   l 4}          ;# MT
+set fold_size         {w 12  l 20}         ;# M5A, M5B, M6A, M6B
+set fold_cascode_size {w 8   l 4}          ;# M7, M8
+set load_size         {w 2   l 20}         ;# M9A, M9B, M10A, M10B
+set load_cascode_size {w 2   l 4}          ;# M11, M12
+set clamp_size        {w 0.5 l 20}         ;# MCL
+set bias_size         {w 16  l 20}         ;# MBA, MBB
+set gate_bias_size    {w 8   l 20}         ;# MGS
+set gate_diode_size   {w 1   l 8}          ;# MG
+set sink_size         {w 8   l 4}          ;# MNP1 to MNP4
+set vcp_sink_size     {w 2   l 4}          ;# MNC1 to MNC4
+set vcp_diode_size    {w 0.7 l 10}         ;# MCP
+set mim_size          {w 40  l 40}         ;# CC
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -79,7 +79,8 @@ proc finger {x size nf k} {
     return [expr {[column $x $size $nf $k] + [pitch $size] / 2.0}]
 }
 
-# Gate line centre, and the ends of the source and drain strips
+# Gate line centre and the ends of the source and drain strips, as the
+# generator draws them
 proc gate_y {y size} { return [expr {$y + [dict get $size w] / 2.0 + 0.175}] }
 proc strip_top {y size} { return [expr {$y + [dict get $size w] / 2.0 - 0.165}] }
 proc strip_bottom {y size} { return [expr {$y - [dict get $size w] / 2.0 - 0.025}] }
@@ -123,7 +124,6 @@ proc ring {diffusion contact x1 y1 x2 y2} {
 
 cellname rename (UNNAMED) mirror_draft
 load mirror_draft
-tech unlock *
 
 # ----------------------------------------------------------------------------
 # Sense array
@@ -135,7 +135,7 @@ tech unlock *
 
 set columns    13
 set rows       7
-set centre_col 6
+set centre_column 6
 set centre_row 3
 set pitch_x [expr {[pitch $unit_size] + 0.82}]
 set pitch_y [expr {[dict get $unit_size w] + 2.4}]
@@ -143,14 +143,14 @@ set pitch_y [expr {[dict get $unit_size w] + 2.4}]
 proc unit_x {c} { global pitch_x; return [expr {$c * $pitch_x}] }
 proc unit_y {r} { global pitch_y; return [expr {$r * $pitch_y}] }
 proc role {c r} {
-    global columns rows centre_col centre_row
+    global columns rows centre_column centre_row
     if {$c == 0 || $r == 0 || $c == $columns - 1 || $r == $rows - 1} { return dummy }
     if {($c == 1 || $c == $columns - 2) && ($r == 1 || $r == $rows - 2)} { return dummy }
-    if {$c == $centre_col && $r == $centre_row} { return copy }
+    if {$c == $centre_column && $r == $centre_row} { return copy }
     return sense
 }
 
-set centre_x [unit_x $centre_col]
+set centre_x [unit_x $centre_column]
 set half_unit [expr {[pitch $unit_size] / 2.0}]
 set array_left  [expr {[unit_x 0] - $half_unit - 1.6}]
 set array_right [expr {[unit_x [expr {$columns - 1}]] + $half_unit + 1.6}]
