@@ -29,12 +29,12 @@ C {lab_pin.sym} 180 -60 0 0 {name=l6 lab=vgp}
 C {lab_pin.sym} 220 -90 0 1 {name=l7 lab=vdds}
 C {lab_pin.sym} 220 -60 0 1 {name=l8 lab=vdds}
 T {same as MPA} 290 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 80 0 0 {name=MPR l=10u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 80 0 0 {name=MPR l=10u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 110 0 1 {name=l9 lab=dr}
 C {lab_pin.sym} 180 80 0 0 {name=l10 lab=vgp}
 C {lab_pin.sym} 220 50 0 1 {name=l11 lab=vdds}
 C {lab_pin.sym} 220 80 0 1 {name=l12 lab=vdds}
-T {same as MPA, feeds R3} 290 68 0 0 0.18 0.18 {}
+T {two legs into R3: halves R3 C for start-up} 290 68 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 220 0 0 {name=MPN l=10u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 250 0 1 {name=l13 lab=dn}
 C {lab_pin.sym} 180 220 0 0 {name=l14 lab=vgp}
@@ -56,12 +56,12 @@ C {lab_pin.sym} 780 -60 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 820 -90 0 1 {name=l23 lab=db}
 C {lab_pin.sym} 820 -60 0 1 {name=l24 lab=vdds}
 T {wide and short: 0.16 V saturation} 890 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 80 0 0 {name=MCR l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 80 0 0 {name=MCR l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 110 0 1 {name=l25 lab=vref}
 C {lab_pin.sym} 780 80 0 0 {name=l26 lab=vcp}
 C {lab_pin.sym} 820 50 0 1 {name=l27 lab=dr}
 C {lab_pin.sym} 820 80 0 1 {name=l28 lab=vdds}
-T {wide and short: 0.16 V saturation} 890 68 0 0 0.18 0.18 {}
+T {scaled with MPR} 890 68 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 220 0 0 {name=MCN l=2u w=3.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 250 0 1 {name=l29 lab=vbn}
 C {lab_pin.sym} 780 220 0 0 {name=l30 lab=vcp}
@@ -110,10 +110,10 @@ C {sg13g2_pr/rppd.sym} 2000 80 0 0 {name=R2B w=1u l=1621.5u model=rppd body=vss 
 C {lab_pin.sym} 2000 50 0 1 {name=l53 lab=vb}
 C {lab_pin.sym} 2000 110 0 1 {name=l54 lab=vss}
 T {CTAT: 47 units, interdigitated with R2A} 2090 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 2000 220 0 0 {name=R3 w=1u l=931.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 220 0 0 {name=R3[1:0] w=1u l=931.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 190 0 1 {name=l55 lab=vref}
 C {lab_pin.sym} 2000 250 0 1 {name=l56 lab=vss}
-T {27 units: 0.6 V at 2.5 uA} 2090 208 0 0 0.18 0.18 {}
+T {two strings of 27 units in parallel: 0.6 V at 5 uA} 2090 208 0 0 0.18 0.18 {}
 T {----------------------------------------} 2560 -320 0 0 0.22 0.22 {}
 T {Bipolar array} 2560 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 2560 -280 0 0 0.22 0.22 {}

@@ -57,12 +57,20 @@ C {lab_pin.sym} 1420 -170 0 1 {name=l23 lab=vbn}
 C {lab_pin.sym} 1420 -200 0 1 {name=l24 lab=vss}
 T {lifts vbn, so the OTA sink can slew vgp} 1490 -212 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -60 0 0 {name=MKB l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -90 0 1 {name=l25 lab=vdds}
+C {lab_pin.sym} 1420 -90 0 1 {name=l25 lab=kick}
 C {lab_pin.sym} 1380 -60 0 0 {name=l26 lab=det}
 C {lab_pin.sym} 1420 -30 0 1 {name=l27 lab=vb}
 C {lab_pin.sym} 1420 -60 0 1 {name=l28 lab=vss}
-T {tens of uA into vb: OTA sees vb above va} 1490 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -200 0 0 {name=CWDET model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 -230 0 1 {name=l29 lab=det}
-C {lab_pin.sym} 2000 -170 0 1 {name=l30 lab=vss}
-T {wire estimate} 2090 -212 0 0 0.18 0.18 {}
+T {injects into vb: OTA sees vb above va} 1490 -72 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 80 0 0 {name=MKD l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 110 0 1 {name=l29 lab=kick}
+C {lab_pin.sym} 1380 80 0 0 {name=l30 lab=kick}
+C {lab_pin.sym} 1420 50 0 1 {name=l31 lab=vdds}
+C {lab_pin.sym} 1420 80 0 1 {name=l32 lab=vdds}
+T {diode carries the vb injection} 1490 68 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 220 0 0 {name=MKV l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 250 0 1 {name=l33 lab=vbn}
+C {lab_pin.sym} 1380 220 0 0 {name=l34 lab=kick}
+C {lab_pin.sym} 1420 190 0 1 {name=l35 lab=vdds}
+C {lab_pin.sym} 1420 220 0 1 {name=l36 lab=vdds}
+T {1:1 copy into vbn: bias follows the injection, not the det level} 1490 208 0 0 0.18 0.18 {}
