@@ -59,31 +59,31 @@ T {pr follows vlg steps, so MK current holds} 290 628 0 0 0.18 0.18 {}
 T {----------------------------------------} 760 -320 0 0 0.22 0.22 {}
 T {Comparator} 760 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 760 -280 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MT[3:0] l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MT[7:0] l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l25 lab=vdda}
 C {lab_pin.sym} 780 -200 0 0 {name=l26 lab=pb}
 C {lab_pin.sym} 820 -170 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 820 -200 0 1 {name=l28 lab=vdda}
-T {4 uA tail} 890 -212 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -60 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {8 uA tail: about 20 ns from crossing to reset} 890 -212 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -60 0 0 {name=M1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -90 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 780 -60 0 0 {name=l30 lab=iin}
 C {lab_pin.sym} 820 -30 0 1 {name=l31 lab=xa}
 C {lab_pin.sym} 820 -60 0 1 {name=l32 lab=vdda}
 T {bodies on vdda limit kickback into vth} 890 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 80 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 80 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 50 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 780 80 0 0 {name=l34 lab=vth}
 C {lab_pin.sym} 820 110 0 1 {name=l35 lab=xb}
 C {lab_pin.sym} 820 80 0 1 {name=l36 lab=vdda}
-T {3 mV offset sigma, 0.5% of the threshold} 890 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 220 0 0 {name=ML1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2 mV offset sigma, 0.35% of the threshold} 890 68 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 220 0 0 {name=ML1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 190 0 1 {name=l37 lab=xa}
 C {lab_pin.sym} 780 220 0 0 {name=l38 lab=xa}
 C {lab_pin.sym} 820 250 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 820 220 0 1 {name=l40 lab=vss}
 T {mirror load} 890 208 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 360 0 0 {name=ML2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 360 0 0 {name=ML2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 330 0 1 {name=l41 lab=xb}
 C {lab_pin.sym} 780 360 0 0 {name=l42 lab=xa}
 C {lab_pin.sym} 820 390 0 1 {name=l43 lab=vss}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 820 470 0 1 {name=l45 lab=cs2}
 C {lab_pin.sym} 780 500 0 0 {name=l46 lab=xb}
 C {lab_pin.sym} 820 530 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 820 500 0 1 {name=l48 lab=vss}
-T {twice ML2 at twice its current, no systematic offset} 890 488 0 0 0.18 0.18 {}
+T {same as ML2 at the same 4 uA, no systematic offset} 890 488 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 640 0 0 {name=MSC l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 610 0 1 {name=l49 lab=out2}
 C {lab_pin.sym} 780 640 0 0 {name=l50 lab=vlg}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 820 810 0 1 {name=l55 lab=out2}
 C {lab_pin.sym} 820 780 0 1 {name=l56 lab=vlg}
 T {4 uA, output swings within vlg} 890 768 0 0 0.18 0.18 {}
 T {----------------------------------------} 1360 -320 0 0 0.22 0.22 {}
-T {Set and blanking} 1360 -300 0 0 0.22 0.22 {}
+T {Comparator output and blanking gate} 1360 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 1360 -280 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -200 0 0 {name=MC1N l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 1 {name=l57 lab=cmp}
@@ -164,156 +164,18 @@ C {lab_pin.sym} 1380 920 0 0 {name=l90 lab=en}
 C {lab_pin.sym} 1420 950 0 1 {name=l91 lab=n1}
 C {lab_pin.sym} 1420 920 0 1 {name=l92 lab=vlg}
 T {same as MG1A} 1490 908 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1060 0 0 {name=MG2A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1030 0 1 {name=l93 lab=set}
-C {lab_pin.sym} 1380 1060 0 0 {name=l94 lab=n1}
-C {lab_pin.sym} 1420 1090 0 1 {name=l95 lab=g2}
-C {lab_pin.sym} 1420 1060 0 1 {name=l96 lab=vss}
-T {set = nand(n1, lkb), lockout forces set} 1490 1048 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MG2B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 1 {name=l97 lab=g2}
-C {lab_pin.sym} 1380 1200 0 0 {name=l98 lab=lkb}
-C {lab_pin.sym} 1420 1230 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1420 1200 0 1 {name=l100 lab=vss}
-T {same as MG2A} 1490 1188 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1340 0 0 {name=MG2C l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1310 0 1 {name=l101 lab=vlg}
-C {lab_pin.sym} 1380 1340 0 0 {name=l102 lab=n1}
-C {lab_pin.sym} 1420 1370 0 1 {name=l103 lab=set}
-C {lab_pin.sym} 1420 1340 0 1 {name=l104 lab=vlg}
-T {same as MG2A} 1490 1328 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1480 0 0 {name=MG2D l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1450 0 1 {name=l105 lab=vlg}
-C {lab_pin.sym} 1380 1480 0 0 {name=l106 lab=lkb}
-C {lab_pin.sym} 1420 1510 0 1 {name=l107 lab=set}
-C {lab_pin.sym} 1420 1480 0 1 {name=l108 lab=vlg}
-T {same as MG2A} 1490 1468 0 0 0.18 0.18 {}
 T {----------------------------------------} 1960 -320 0 0 0.22 0.22 {}
-T {Reset latch and switch} 1960 -300 0 0 0.22 0.22 {}
+T {Reset switch} 1960 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 1960 -280 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MG3A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -230 0 1 {name=l109 lab=qb}
-C {lab_pin.sym} 1980 -200 0 0 {name=l110 lab=set}
-C {lab_pin.sym} 2020 -170 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 2020 -200 0 1 {name=l112 lab=vss}
-T {qb = nor(set, q)} 2090 -212 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -60 0 0 {name=MG3B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -90 0 1 {name=l113 lab=qb}
-C {lab_pin.sym} 1980 -60 0 0 {name=l114 lab=q}
-C {lab_pin.sym} 2020 -30 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 2020 -60 0 1 {name=l116 lab=vss}
-T {same as MG3A} 2090 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 80 0 0 {name=MG3C l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 50 0 1 {name=l117 lab=vlg}
-C {lab_pin.sym} 1980 80 0 0 {name=l118 lab=set}
-C {lab_pin.sym} 2020 110 0 1 {name=l119 lab=g3}
-C {lab_pin.sym} 2020 80 0 1 {name=l120 lab=vlg}
-T {same as MG3A} 2090 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 220 0 0 {name=MG3D l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 190 0 1 {name=l121 lab=g3}
-C {lab_pin.sym} 1980 220 0 0 {name=l122 lab=q}
-C {lab_pin.sym} 2020 250 0 1 {name=l123 lab=qb}
-C {lab_pin.sym} 2020 220 0 1 {name=l124 lab=vlg}
-T {same as MG3A} 2090 208 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 360 0 0 {name=MG4A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 1 {name=l125 lab=q}
-C {lab_pin.sym} 1980 360 0 0 {name=l126 lab=rel}
-C {lab_pin.sym} 2020 390 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 2020 360 0 1 {name=l128 lab=vss}
-T {q = nor(rel, qb)} 2090 348 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 500 0 0 {name=MG4B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 470 0 1 {name=l129 lab=q}
-C {lab_pin.sym} 1980 500 0 0 {name=l130 lab=qb}
-C {lab_pin.sym} 2020 530 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2020 500 0 1 {name=l132 lab=vss}
-T {same as MG4A} 2090 488 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 640 0 0 {name=MG4C l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 610 0 1 {name=l133 lab=vlg}
-C {lab_pin.sym} 1980 640 0 0 {name=l134 lab=rel}
-C {lab_pin.sym} 2020 670 0 1 {name=l135 lab=g4}
-C {lab_pin.sym} 2020 640 0 1 {name=l136 lab=vlg}
-T {same as MG4A} 2090 628 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 780 0 0 {name=MG4D l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 750 0 1 {name=l137 lab=g4}
-C {lab_pin.sym} 1980 780 0 0 {name=l138 lab=qb}
-C {lab_pin.sym} 2020 810 0 1 {name=l139 lab=q}
-C {lab_pin.sym} 2020 780 0 1 {name=l140 lab=vlg}
-T {same as MG4A} 2090 768 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 920 0 0 {name=MQN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 890 0 1 {name=l141 lab=qn}
-C {lab_pin.sym} 1980 920 0 0 {name=l142 lab=q}
-C {lab_pin.sym} 2020 950 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 2020 920 0 1 {name=l144 lab=vss}
-T {switch follows q, so it waits for the latch to decide} 2090 908 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1060 0 0 {name=MQP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1030 0 1 {name=l145 lab=vlg}
-C {lab_pin.sym} 1980 1060 0 0 {name=l146 lab=q}
-C {lab_pin.sym} 2020 1090 0 1 {name=l147 lab=qn}
-C {lab_pin.sym} 2020 1060 0 1 {name=l148 lab=vlg}
-T {same as MQN} 2090 1048 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MDN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l149 lab=rst}
-C {lab_pin.sym} 1980 1200 0 0 {name=l150 lab=qn}
-C {lab_pin.sym} 2020 1230 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 2020 1200 0 1 {name=l152 lab=vss}
-T {switch driver} 2090 1188 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1340 0 0 {name=MDP l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1310 0 1 {name=l153 lab=vlg}
-C {lab_pin.sym} 1980 1340 0 0 {name=l154 lab=qn}
-C {lab_pin.sym} 2020 1370 0 1 {name=l155 lab=rst}
-C {lab_pin.sym} 2020 1340 0 1 {name=l156 lab=vlg}
-T {fast rise into the switch gate} 2090 1328 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1480 0 0 {name=MSW l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1450 0 1 {name=l157 lab=iin}
-C {lab_pin.sym} 1980 1480 0 0 {name=l158 lab=rst}
-C {lab_pin.sym} 2020 1510 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 2020 1480 0 1 {name=l160 lab=vss}
-T {discharges 2.67 pF to under 1 mV within the shortest reset} 2090 1468 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -200 0 0 {name=MSW l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 1 {name=l157 lab=iin}
+C {lab_pin.sym} 1980 -200 0 0 {name=l158 lab=rst}
+C {lab_pin.sym} 2020 -170 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 2020 -200 0 1 {name=l160 lab=vss}
+T {discharges 2.67 pF to under 1 mV within the shortest reset} 2090 -212 0 0 0.18 0.18 {}
 T {----------------------------------------} 2560 -320 0 0 0.22 0.22 {}
-T {Shortest reset} 2560 -300 0 0 0.22 0.22 {}
+T {Shortest reset and switch drive} 2560 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 2560 -280 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -200 0 0 {name=MTP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -230 0 1 {name=l161 lab=vlg}
-C {lab_pin.sym} 2580 -200 0 0 {name=l162 lab=rst}
-C {lab_pin.sym} 2620 -170 0 1 {name=l163 lab=tm}
-C {lab_pin.sym} 2620 -200 0 1 {name=l164 lab=vlg}
-T {recharges tm between resets} 2690 -212 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -60 0 0 {name=MTE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -90 0 1 {name=l165 lab=tm}
-C {lab_pin.sym} 2580 -60 0 0 {name=l166 lab=rst}
-C {lab_pin.sym} 2620 -30 0 1 {name=l167 lab=tn}
-C {lab_pin.sym} 2620 -60 0 1 {name=l168 lab=vss}
-T {starts the ramp with rst} 2690 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 80 0 0 {name=MTS[1:0] l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 50 0 1 {name=l169 lab=tn}
-C {lab_pin.sym} 2580 80 0 0 {name=l170 lab=vbn}
-C {lab_pin.sym} 2620 110 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 2620 80 0 1 {name=l172 lab=vss}
-T {2 uA into the gate load of tm, about 5 ns} 2690 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 220 0 0 {name=MG5A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 190 0 1 {name=l173 lab=rel}
-C {lab_pin.sym} 2580 220 0 0 {name=l174 lab=tm}
-C {lab_pin.sym} 2620 250 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 2620 220 0 1 {name=l176 lab=vss}
-T {rel = nor(tm, set)} 2690 208 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 360 0 0 {name=MG5B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 330 0 1 {name=l177 lab=rel}
-C {lab_pin.sym} 2580 360 0 0 {name=l178 lab=set}
-C {lab_pin.sym} 2620 390 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 2620 360 0 1 {name=l180 lab=vss}
-T {same as MG5A} 2690 348 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 500 0 0 {name=MG5C l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 470 0 1 {name=l181 lab=vlg}
-C {lab_pin.sym} 2580 500 0 0 {name=l182 lab=tm}
-C {lab_pin.sym} 2620 530 0 1 {name=l183 lab=g5}
-C {lab_pin.sym} 2620 500 0 1 {name=l184 lab=vlg}
-T {same as MG5A} 2690 488 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 640 0 0 {name=MG5D l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 610 0 1 {name=l185 lab=g5}
-C {lab_pin.sym} 2580 640 0 0 {name=l186 lab=set}
-C {lab_pin.sym} 2620 670 0 1 {name=l187 lab=rel}
-C {lab_pin.sym} 2620 640 0 1 {name=l188 lab=vlg}
-T {same as MG5A} 2690 628 0 0 0.18 0.18 {}
 T {----------------------------------------} 3160 -320 0 0 0.22 0.22 {}
 T {Hold-off} 3160 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 3160 -280 0 0 0.22 0.22 {}
@@ -335,82 +197,6 @@ C {lab_pin.sym} 3180 80 0 0 {name=l198 lab=pr}
 C {lab_pin.sym} 3220 110 0 1 {name=l199 lab=h3}
 C {lab_pin.sym} 3220 80 0 1 {name=l200 lab=vlg}
 T {same as MHC1} 3290 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 220 0 0 {name=MHC4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 190 0 1 {name=l201 lab=h3}
-C {lab_pin.sym} 3180 220 0 0 {name=l202 lab=pr}
-C {lab_pin.sym} 3220 250 0 1 {name=l203 lab=th}
-C {lab_pin.sym} 3220 220 0 1 {name=l204 lab=vlg}
-T {same as MHC1} 3290 208 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 360 0 0 {name=MHD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 330 0 1 {name=l205 lab=th}
-C {lab_pin.sym} 3180 360 0 0 {name=l206 lab=rst}
-C {lab_pin.sym} 3220 390 0 1 {name=l207 lab=vss}
-C {lab_pin.sym} 3220 360 0 1 {name=l208 lab=vss}
-T {empties th during reset} 3290 348 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 500 0 0 {name=CH w=10u l=10u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 3200 470 0 1 {name=l209 lab=th}
-C {lab_pin.sym} 3200 530 0 1 {name=l210 lab=vss}
-T {about 400 ns to the MHN threshold} 3290 488 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 640 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 610 0 1 {name=l211 lab=thd}
-C {lab_pin.sym} 3180 640 0 0 {name=l212 lab=th}
-C {lab_pin.sym} 3220 670 0 1 {name=l213 lab=vss}
-C {lab_pin.sym} 3220 640 0 1 {name=l214 lab=vss}
-T {ends the hold-off at its threshold} 3290 628 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 780 0 0 {name=MHL1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 750 0 1 {name=l215 lab=vlg}
-C {lab_pin.sym} 3180 780 0 0 {name=l216 lab=pr}
-C {lab_pin.sym} 3220 810 0 1 {name=l217 lab=k1}
-C {lab_pin.sym} 3220 780 0 1 {name=l218 lab=vlg}
-T {four MRD units in series, 0.25 uA} 3290 768 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 920 0 0 {name=MHL2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 890 0 1 {name=l219 lab=k1}
-C {lab_pin.sym} 3180 920 0 0 {name=l220 lab=pr}
-C {lab_pin.sym} 3220 950 0 1 {name=l221 lab=k2}
-C {lab_pin.sym} 3220 920 0 1 {name=l222 lab=vlg}
-T {same as MHL1} 3290 908 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1060 0 0 {name=MHL3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1030 0 1 {name=l223 lab=k2}
-C {lab_pin.sym} 3180 1060 0 0 {name=l224 lab=pr}
-C {lab_pin.sym} 3220 1090 0 1 {name=l225 lab=k3}
-C {lab_pin.sym} 3220 1060 0 1 {name=l226 lab=vlg}
-T {same as MHL1} 3290 1048 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1200 0 0 {name=MHL4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1170 0 1 {name=l227 lab=k3}
-C {lab_pin.sym} 3180 1200 0 0 {name=l228 lab=pr}
-C {lab_pin.sym} 3220 1230 0 1 {name=l229 lab=thd}
-C {lab_pin.sym} 3220 1200 0 1 {name=l230 lab=vlg}
-T {same as MHL1} 3290 1188 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1340 0 0 {name=MHP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1310 0 1 {name=l231 lab=vlg}
-C {lab_pin.sym} 3180 1340 0 0 {name=l232 lab=qb}
-C {lab_pin.sym} 3220 1370 0 1 {name=l233 lab=thd}
-C {lab_pin.sym} 3220 1340 0 1 {name=l234 lab=vlg}
-T {sets thd during reset} 3290 1328 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1480 0 0 {name=MG6A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1450 0 1 {name=l235 lab=en}
-C {lab_pin.sym} 3180 1480 0 0 {name=l236 lab=qb}
-C {lab_pin.sym} 3220 1510 0 1 {name=l237 lab=g6}
-C {lab_pin.sym} 3220 1480 0 1 {name=l238 lab=vss}
-T {en = nand(qb, thd)} 3290 1468 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1620 0 0 {name=MG6B l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1590 0 1 {name=l239 lab=g6}
-C {lab_pin.sym} 3180 1620 0 0 {name=l240 lab=thd}
-C {lab_pin.sym} 3220 1650 0 1 {name=l241 lab=vss}
-C {lab_pin.sym} 3220 1620 0 1 {name=l242 lab=vss}
-T {same as MG6A} 3290 1608 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1760 0 0 {name=MG6C l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1730 0 1 {name=l243 lab=vlg}
-C {lab_pin.sym} 3180 1760 0 0 {name=l244 lab=qb}
-C {lab_pin.sym} 3220 1790 0 1 {name=l245 lab=en}
-C {lab_pin.sym} 3220 1760 0 1 {name=l246 lab=vlg}
-T {same as MG6A} 3290 1748 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1900 0 0 {name=MG6D l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1870 0 1 {name=l247 lab=vlg}
-C {lab_pin.sym} 3180 1900 0 0 {name=l248 lab=thd}
-C {lab_pin.sym} 3220 1930 0 1 {name=l249 lab=en}
-C {lab_pin.sym} 3220 1900 0 1 {name=l250 lab=vlg}
-T {same as MG6A} 3290 1888 0 0 0.18 0.18 {}
 T {----------------------------------------} 3760 -320 0 0 0.22 0.22 {}
 T {Rail lockout} 3760 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 3760 -280 0 0 0.22 0.22 {}
@@ -522,3 +308,121 @@ C {lab_pin.sym} 4380 500 0 0 {name=l312 lab=lkb}
 C {lab_pin.sym} 4420 530 0 1 {name=l313 lab=pulseb}
 C {lab_pin.sym} 4420 500 0 1 {name=l314 lab=vddd}
 T {same as MO1P} 4490 488 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -200 0 0 {name=MSP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -230 0 1 {name=l901 lab=vlg}
+C {lab_pin.sym} 2580 -200 0 0 {name=l902 lab=n1}
+C {lab_pin.sym} 2620 -170 0 1 {name=l903 lab=s}
+C {lab_pin.sym} 2620 -200 0 1 {name=l904 lab=vlg}
+T {fires s while the comparator is high} 2690 -212 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -60 0 0 {name=MSL l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -90 0 1 {name=l905 lab=vlg}
+C {lab_pin.sym} 2580 -60 0 0 {name=l906 lab=lkb}
+C {lab_pin.sym} 2620 -30 0 1 {name=l907 lab=s}
+C {lab_pin.sym} 2620 -60 0 1 {name=l908 lab=vlg}
+T {lockout holds the reset on} 2690 -72 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 80 0 0 {name=MSD l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 50 0 1 {name=l909 lab=s}
+C {lab_pin.sym} 2580 80 0 0 {name=l910 lab=vbn}
+C {lab_pin.sym} 2620 110 0 1 {name=l911 lab=vss}
+C {lab_pin.sym} 2620 80 0 1 {name=l912 lab=vss}
+T {2 uA: s falls a few ns after fire ends} 2690 68 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 220 0 0 {name=MQN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 190 0 1 {name=l913 lab=sb}
+C {lab_pin.sym} 2580 220 0 0 {name=l914 lab=s}
+C {lab_pin.sym} 2620 250 0 1 {name=l915 lab=vss}
+C {lab_pin.sym} 2620 220 0 1 {name=l916 lab=vss}
+T {sb = not s} 2690 208 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 360 0 0 {name=MQP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 330 0 1 {name=l917 lab=vlg}
+C {lab_pin.sym} 2580 360 0 0 {name=l918 lab=s}
+C {lab_pin.sym} 2620 390 0 1 {name=l919 lab=sb}
+C {lab_pin.sym} 2620 360 0 1 {name=l920 lab=vlg}
+T {same as MQN} 2690 348 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 500 0 0 {name=MDN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 470 0 1 {name=l921 lab=rst}
+C {lab_pin.sym} 2580 500 0 0 {name=l922 lab=sb}
+C {lab_pin.sym} 2620 530 0 1 {name=l923 lab=vss}
+C {lab_pin.sym} 2620 500 0 1 {name=l924 lab=vss}
+T {switch driver} 2690 488 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 640 0 0 {name=MDP l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 610 0 1 {name=l925 lab=vlg}
+C {lab_pin.sym} 2580 640 0 0 {name=l926 lab=sb}
+C {lab_pin.sym} 2620 670 0 1 {name=l927 lab=rst}
+C {lab_pin.sym} 2620 640 0 1 {name=l928 lab=vlg}
+T {fast rise into the switch gate} 2690 628 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 780 0 0 {name=MRN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 750 0 1 {name=l929 lab=rb}
+C {lab_pin.sym} 2580 780 0 0 {name=l930 lab=rst}
+C {lab_pin.sym} 2620 810 0 1 {name=l931 lab=vss}
+C {lab_pin.sym} 2620 780 0 1 {name=l932 lab=vss}
+T {rb = not rst, high at the DC point} 2690 768 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 920 0 0 {name=MRP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 890 0 1 {name=l933 lab=vlg}
+C {lab_pin.sym} 2580 920 0 0 {name=l934 lab=rst}
+C {lab_pin.sym} 2620 950 0 1 {name=l935 lab=rb}
+C {lab_pin.sym} 2620 920 0 1 {name=l936 lab=vlg}
+T {same as MRN} 2690 908 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1060 0 0 {name=MPU l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1030 0 1 {name=l937 lab=vlg}
+C {lab_pin.sym} 2580 1060 0 0 {name=l938 lab=rb}
+C {lab_pin.sym} 2620 1090 0 1 {name=l939 lab=out2}
+C {lab_pin.sym} 2620 1060 0 1 {name=l940 lab=vlg}
+T {lifts out2 once the reset is full, so cmp falls early} 2690 1048 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 220 0 0 {name=MHC4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 190 0 1 {name=l941 lab=h3}
+C {lab_pin.sym} 3180 220 0 0 {name=l942 lab=pr}
+C {lab_pin.sym} 3220 250 0 1 {name=l943 lab=h}
+C {lab_pin.sym} 3220 220 0 1 {name=l944 lab=vlg}
+T {same as MHC1, recharges h} 3290 208 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 360 0 0 {name=MHU l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 330 0 1 {name=l945 lab=vlg}
+C {lab_pin.sym} 3180 360 0 0 {name=l946 lab=sb}
+C {lab_pin.sym} 3220 390 0 1 {name=l947 lab=h}
+C {lab_pin.sym} 3220 360 0 1 {name=l948 lab=vlg}
+T {holds h at vlg during the reset} 3290 348 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 500 0 0 {name=CH w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3200 470 0 1 {name=l949 lab=h}
+C {lab_pin.sym} 3200 530 0 1 {name=l950 lab=rst}
+T {the falling rst edge pulls h low: 400 ns to the MHN threshold} 3290 488 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 640 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 610 0 1 {name=l951 lab=hb}
+C {lab_pin.sym} 3180 640 0 0 {name=l952 lab=h}
+C {lab_pin.sym} 3220 670 0 1 {name=l953 lab=vss}
+C {lab_pin.sym} 3220 640 0 1 {name=l954 lab=vss}
+T {ends the hold-off at its threshold} 3290 628 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 780 0 0 {name=MHL1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 750 0 1 {name=l955 lab=vlg}
+C {lab_pin.sym} 3180 780 0 0 {name=l956 lab=pr}
+C {lab_pin.sym} 3220 810 0 1 {name=l957 lab=k1}
+C {lab_pin.sym} 3220 780 0 1 {name=l958 lab=vlg}
+T {four MRD units in series, 0.25 uA} 3290 768 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 920 0 0 {name=MHL2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 890 0 1 {name=l959 lab=k1}
+C {lab_pin.sym} 3180 920 0 0 {name=l960 lab=pr}
+C {lab_pin.sym} 3220 950 0 1 {name=l961 lab=k2}
+C {lab_pin.sym} 3220 920 0 1 {name=l962 lab=vlg}
+T {same as MHL1} 3290 908 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1060 0 0 {name=MHL3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1030 0 1 {name=l963 lab=k2}
+C {lab_pin.sym} 3180 1060 0 0 {name=l964 lab=pr}
+C {lab_pin.sym} 3220 1090 0 1 {name=l965 lab=k3}
+C {lab_pin.sym} 3220 1060 0 1 {name=l966 lab=vlg}
+T {same as MHL1} 3290 1048 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1200 0 0 {name=MHL4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 1 {name=l967 lab=k3}
+C {lab_pin.sym} 3180 1200 0 0 {name=l968 lab=pr}
+C {lab_pin.sym} 3220 1230 0 1 {name=l969 lab=hb}
+C {lab_pin.sym} 3220 1200 0 1 {name=l970 lab=vlg}
+T {same as MHL1} 3290 1188 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1340 0 0 {name=MEN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1310 0 1 {name=l971 lab=en}
+C {lab_pin.sym} 3180 1340 0 0 {name=l972 lab=hb}
+C {lab_pin.sym} 3220 1370 0 1 {name=l973 lab=vss}
+C {lab_pin.sym} 3220 1340 0 1 {name=l974 lab=vss}
+T {en = not hb} 3290 1328 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1480 0 0 {name=MEP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 1450 0 1 {name=l975 lab=vlg}
+C {lab_pin.sym} 3180 1480 0 0 {name=l976 lab=hb}
+C {lab_pin.sym} 3220 1510 0 1 {name=l977 lab=en}
+C {lab_pin.sym} 3220 1480 0 1 {name=l978 lab=vlg}
+T {same as MEN} 3290 1468 0 0 0.18 0.18 {}
