@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include spice/ensor.spice
+.include benches/nodesets_corner.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, steady
@@ -27,8 +28,10 @@ cpulse  pulse 0  5f
 * ----------------------------------------------------------------------------
 * Transient from the operating point
 * ----------------------------------------------------------------------------
-* The transient op is cut to 10 ns, so that the run starts from the DC
-* solution that Newton iteration finds, not from a settled start-up.
+* The starting guesses let Newton iteration find the DC point, where every
+* gate between the comparator and the reset switch sits at mid-rail. The
+* transient op is cut to 10 ns, so that a failed Newton solution cannot hand
+* the run a settled start-up instead.
 
 .control
 optran 1 1 1 1n 10n 0

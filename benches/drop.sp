@@ -22,6 +22,8 @@ rvdda    supply  vdda  1
 ibias   supply  vbn   1u
 xbias   vbn     vbn   0  0  sg13_hv_nmos w=2u l=4u ng=1
 
+* The mirror runs alone here: a bench source stands in for the integrator
+* and holds its input at mid-ramp, and a bench diode biases vbn.
 viout   iout    0     0.3
 vsense  vdds    sink  0
 isink   sink    0     {isense}

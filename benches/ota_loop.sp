@@ -1,35 +1,36 @@
 * ENSOR core loop gain, sensor inserted
 * ============================================================================
-* ota_loop.sp  Loop gain of the core loop closed by the OTA
+* ota_loop.sp  Loop gain of the core loop closed by the OTA, whole circuit
 * ============================================================================
-* The loop is broken at the OTA output. The blocks are placed here as in
-* spice/ensor.spice, with the break between the OTA and the leg gates. As in
-* benches/ensor_dc.spice, a 0.3 V source holds the mirror output in place of
-* the integrator. The top-level wire loads are not placed here.
+* The loop is broken where ensor_open leaves it open, between the OTA output
+* and the leg gates, and the injection sits inside a wrapper. The leg side
+* keeps the name vgp, so the starting guesses of the other benches apply.
+
+.include spice/ensor.spice
+.include benches/nodesets_corner.spice
+
+.subckt ensor_broken vdd vdda vddd vss vref vdds pulse
+xloop    vdd vdda vddd vss vref vdds pulse vgp_ota vgp  ensor_open
+
+* series voltage and shunt current injection, one at a time
+vinject  vgp  vgp_ota  dc 0 ac 1
+iinject  vss  vgp_ota  dc 0 ac 0
+.ends ensor_broken
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Supplies and device under test
 * ----------------------------------------------------------------------------
 
 vsupply  supply  0     {vdd}
 rvdd     supply  vdd   1
 rvdda    supply  vdda  1
+vdigital digital 0     {vddd}
+rvddd    digital vddd  1
 
-* ----------------------------------------------------------------------------
-* Blocks with the break
-* ----------------------------------------------------------------------------
-
-xcore       vdds 0 vgp_legs va vb vref vbn     ensor_core
-xota        vdds 0 va vb vgp_ota vbn           ensor_ota
-xstartup    vdds 0 vb vbn                      ensor_startup
-xmirror     vdd vdda 0 vdds iout vbn reg reg   ensor_mirror
-vramp       iout 0 0.3
+xdut  vdd vdda vddd 0 vref vdds pulse  ensor_broken
 
 cvref   vref  0  1p
-
-* Series voltage and shunt current injection, one at a time
-vinject  vgp_legs vgp_ota  dc 0 ac 1
-iinject  0        vgp_ota  dc 0 ac 0
+cpulse  pulse 0  5f
 
 * ----------------------------------------------------------------------------
 * Loop gain from both injections
@@ -39,14 +40,14 @@ iinject  0        vgp_ota  dc 0 ac 0
 * T = (Tv Ti - 1) / (Tv + Ti + 2).
 
 .control
-save vgp_legs vgp_ota vinject#branch
+save xdut.vgp xdut.vgp_ota v.xdut.vinject#branch
 ac dec 20 1 1g
-let voltage_gain = -v(vgp_ota) / v(vgp_legs)
+let voltage_gain = -v(xdut.vgp_ota) / v(xdut.vgp)
 
-alter @vinject[acmag] = 0
-alter @iinject[acmag] = 1
+alter @v.xdut.vinject[acmag] = 0
+alter @i.xdut.iinject[acmag] = 1
 ac dec 20 1 1g
-let current_gain = (1 + i(vinject)) / (-i(vinject))
+let current_gain = (1 + i(v.xdut.vinject)) / (-i(v.xdut.vinject))
 
 let loop = (ac1.voltage_gain * current_gain - 1) / (ac1.voltage_gain + current_gain + 2)
 let magnitude = db(loop)

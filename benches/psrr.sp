@@ -3,7 +3,8 @@
 * psrr.sp  Reference output against supply ripple, 1 kHz to 1 MHz
 * ============================================================================
 
-.include benches/ensor_dc.spice
+.include spice/ensor.spice
+.include benches/nodesets_corner.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and device under test
@@ -13,10 +14,13 @@
 vsupply  supply  0     dc {vdd} ac 1
 rvdd     supply  vdd   1
 rvdda    supply  vdda  1
+vdigital digital 0     {vddd}
+rvddd    digital vddd  1
 
-xdut  vdd vdda 0 vref vdds ensor_dc
+xdut  vdd vdda vddd 0 vref vdds pulse ensor
 
 cvref   vref  0  1p
+cpulse  pulse 0  5f
 
 .control
 save vref

@@ -1,9 +1,10 @@
 * ENSOR output spread, one mismatch sample
 * ============================================================================
-* spread.sp  Reference output at one temperature, sensor inserted
+* spread.sp  Reference output at one temperature, whole circuit
 * ============================================================================
 
-.include benches/ensor_dc.spice
+.include spice/ensor.spice
+.include benches/nodesets_27c.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and device under test
@@ -12,10 +13,13 @@
 vsupply  supply  0     {vdd}
 rvdd     supply  vdd   1
 rvdda    supply  vdda  1
+vdigital digital 0     {vddd}
+rvddd    digital vddd  1
 
-xdut  vdd vdda 0 vref vdds ensor_dc
+xdut  vdd vdda vddd 0 vref vdds pulse ensor
 
 cvref   vref  0  1p
+cpulse  pulse 0  5f
 
 .control
 save vref

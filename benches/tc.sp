@@ -1,9 +1,10 @@
 * ENSOR output against temperature, sensor inserted
 * ============================================================================
-* tc.sp  Reference output from -40 to 125 C
+* tc.sp  Reference output from -40 to 125 C, whole circuit
 * ============================================================================
 
-.include benches/ensor_dc.spice
+.include spice/ensor.spice
+.include benches/nodesets_27c.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and device under test
@@ -12,25 +13,28 @@
 vsupply  supply  0     {vdd}
 rvdd     supply  vdd   1
 rvdda    supply  vdda  1
+vdigital digital 0     {vddd}
+rvddd    digital vddd  1
 
-xdut  vdd vdda 0 vref vdds ensor_dc
+xdut  vdd vdda vddd 0 vref vdds pulse ensor
 
 cvref   vref  0  1p
+cpulse  pulse 0  5f
 
 * ----------------------------------------------------------------------------
 * Two sweeps outward from 27 C
 * ----------------------------------------------------------------------------
-* Each sweep starts from the operating point at 27 C and follows it point by
-* point to one end of the range.
+* Each sweep starts from the Newton solution at 27 C and follows it in half
+* degree steps, which the integrator's mid-rail DC point needs when cold.
 
 .control
 save vref
-dc temp 27 -40 -1
+dc temp 27 -40 -0.5
 set wr_singlescale
 set wr_vecnames
 wrdata tc.dat v(vref)
 
-dc temp 27 125 1
+dc temp 27 125 0.5
 unset wr_vecnames
 set appendwrite
 wrdata tc.dat v(vref)

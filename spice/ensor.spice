@@ -3,30 +3,30 @@
 * ============================================================================
 
 .subckt ensor vdd vdda vddd vss vref vdds pulse
+xloop vdd vdda vddd vss vref vdds pulse vgp vgp  ensor_open
+.ends ensor
 
 * ----------------------------------------------------------------------------
-* Reference on the sensed rail
+* ENSOR with the core loop open between the OTA output and the leg gates
 * ----------------------------------------------------------------------------
+* ensor closes the loop on vgp. The two ports are separate only so that the
+* ota_loop bench can break it, as the mirror's two regulation ports are.
 
-xcore    vdds vss vgp va vb vref vbn  ensor_core
-xota     vdds vss va vb vgp vbn       ensor_ota
-xstartup vdds vss vb vbn              ensor_startup
+.subckt ensor_open vdd vdda vddd vss vref vdds pulse vgp_ota vgp_legs
 
-* ----------------------------------------------------------------------------
-* Sensor
-* ----------------------------------------------------------------------------
-* The regulation loop is closed here. Its two ports are separate only so
-* that the reg_loop bench can break it.
+* reference on the sensed rail
+xcore    vdds vss vgp_legs va vb vref vbn  ensor_core
+xota     vdds vss va vb vgp_ota vbn        ensor_ota
+xstartup vdds vss vb vbn                   ensor_startup
 
+* sensor
 xmirror     vdd vdda vss vdds iout vbn regulate regulate  ensor_mirror
 xintegrator vdda vss vddd iout vref vbn vdds pulse        ensor_integrator
 
-* ----------------------------------------------------------------------------
-* Wire loads between blocks
-* ----------------------------------------------------------------------------
-
+* wire loads between blocks
 xwire_vref  vref  vss  cparasitic c=40f
 xwire_vbn   vbn   vss  cparasitic c=60f
 xwire_vdds  vdds  vss  cparasitic c=80f
+xwire_vgp   vgp_legs vss cparasitic c=20f
 
-.ends ensor
+.ends ensor_open
