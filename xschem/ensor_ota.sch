@@ -132,11 +132,3 @@ C {sg13g2_pr/cap_cmim.sym} 2600 -60 0 0 {name=CC w=44u l=44u m=1 model=cap_cmim 
 C {lab_pin.sym} 2600 -90 0 1 {name=l67 lab=n1}
 C {lab_pin.sym} 2600 -30 0 1 {name=l68 lab=nz}
 T {Miller 2.9 pF for 65 deg margin} 2690 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 80 0 0 {name=CWOUT model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2600 50 0 1 {name=l69 lab=out}
-C {lab_pin.sym} 2600 110 0 1 {name=l70 lab=vss}
-T {wire estimate} 2690 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 2600 170 0 0 {name=CWN1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2600 140 0 1 {name=l71 lab=n1}
-C {lab_pin.sym} 2600 200 0 1 {name=l72 lab=vss}
-T {wire estimate} 2690 158 0 0 0.18 0.18 {}
