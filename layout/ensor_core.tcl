@@ -6,6 +6,26 @@ drc off
 set kit $env(PDK_ROOT)/ihp-sg13g2
 
 # ----------------------------------------------------------------------------
+# Device sizes (um)
+# ----------------------------------------------------------------------------
+# Every MOS cell is one finger: two each for MPA, MPB, MCA and MCB, four
+# each for MPR and MCR. The resistor row holds 154 units and two dummies
+# at each end.
+
+set mos_sizes {
+    core_leg    {pmos  4    10}
+    core_legn   {pmos  3.2  10}
+    core_cas    {pmos  4    2}
+    core_casn   {pmos  3.2  2}
+    core_diode  {pmos  1    40}
+    core_bias   {nmos  2    4}
+}
+set unit_size  {w 1 l 34.5}
+set unit_pitch 1.48
+set unit_count 158
+set mim_size   {w 44 l 44 nx 2}
+
+# ----------------------------------------------------------------------------
 # Drawing helpers, coordinates in um
 # ----------------------------------------------------------------------------
 
@@ -82,24 +102,14 @@ proc device {name draw defaults values} {
     $draw [dict merge [$defaults] $values]
 }
 
-foreach {name w l} {
-    core_leg    4    10
-    core_legn   3.2  10
-    core_cas    4    2
-    core_casn   3.2  2
-    core_diode  1    40
-} {
-    device $name sg13g2::sg13_hv_pmos_draw sg13g2::sg13_hv_pmos_defaults \
+dict for {name size} $mos_sizes {
+    lassign $size type w l
+    device $name sg13g2::sg13_hv_${type}_draw sg13g2::sg13_hv_${type}_defaults \
         [list w $w l $l nf 1 guard 0]
 }
-device core_bias sg13g2::sg13_hv_nmos_draw sg13g2::sg13_hv_nmos_defaults \
-    {w 2 l 4 nf 1 guard 0}
 
-# Resistor row: 127 units of 1u x 34.5u and two dummies at each end
-set unit_pitch 1.48
-set unit_count 131
 device core_res sg13g2::rppd_draw sg13g2::rppd_defaults \
-    [list w 1 l 34.5 nx $unit_count bar 0 guard 1]
+    [dict merge $unit_size [list nx $unit_count bar 0 guard 1]]
 
 # Magic leaves EXTBlock out of its GDS, so it is given as a mask hint over
 # the poly heads of every unit, in internal units of 5 nm.
@@ -110,8 +120,7 @@ property MASKHINTS_EXTBLOCK [format "%d %d %d %d" \
     [expr {round($half_span * 200)}] [expr {round(17.86 * 200)}]]
 units microns
 
-device core_mim sg13g2::cap_cmim_draw sg13g2::cap_cmim_defaults \
-    {w 44 l 44 nx 2}
+device core_mim sg13g2::cap_cmim_draw sg13g2::cap_cmim_defaults $mim_size
 
 proc ring {name width height values} {
     load $name
@@ -136,7 +145,7 @@ set bus {vss 1.0 va 3.0 vb 5.0 ve 7.0 vref 9.0}
 set tracks {}
 set track_pitch 0.9
 
-set res_x  110.5
+set res_x  130.5
 set res_y  30.0
 set bjt_x  20.0
 set bjt_y  60.0
@@ -148,21 +157,27 @@ set mos_y  130.0
 # ----------------------------------------------------------------------------
 # Resistors
 # ----------------------------------------------------------------------------
-# Each letter of the pattern gives one unit its resistor: 1 for R1 (6 units),
-# a and b for R2A and R2B (47 each), 3 for R3 (27) and d for a dummy. R1 and
-# R3 are symmetric about the centre of the row. R2A and R2B alternate and
-# mirror each other, and their centroids differ by 0.04 unit pitch.
+# Each letter gives one unit its resistor: 1 for R1 (6 units), a and b
+# for R2A and R2B (47 each), 3 and 4 for the two R3 strings (27 each) and
+# d for a dummy. R1 is symmetric about the centre of the row. R2A and R2B
+# alternate and mirror each other, and so do the two R3 strings. Their
+# centroids differ by 0.02 and 0.04 unit pitch.
 
 set pattern "dd"
-append pattern "ab3abab3ab13abab3abab3aba3baba3b1ab3bab3abab3abab3ab1a3bab3abab3"
-append pattern "abab3aba3b1ab3abab3abab3aba3ab1a3baba3bab3abab3abab31ab3abab3ab"
+append pattern "a3bb4ab3a4ba13b4ab3ab4ab3ab4a3ba4ba3ba1"
+append pattern "4a3ba4ba3b4ab3ab4ab4ab4ab13a4b3ab4ab3a"
+append pattern "b4ab3ab4a3b41ab3ab3ab3ab4ab3a4ba3ba4b3"
+append pattern "1ba4ba3ba4b3ab4ab3ab4ab3a41ba3b4ab3aa4b"
 append pattern "dd"
+if {[string length $pattern] != $unit_count} {
+    error "resistor pattern has [string length $pattern] units, not $unit_count"
+}
 
 place core_res $res_x $res_y
 
 set head 17.49
-set top_tracks    {j1 j2a j2b j3 vss}
-set bottom_tracks {j1 j2a j2b j3 vss va vb ve vref}
+set top_tracks    {j1 j2a j2b j3 j4 vss}
+set bottom_tracks {j1 j2a j2b j3 j4 vss va vb ve vref}
 
 proc unit_x {i} {
     global res_x unit_pitch unit_count
@@ -191,7 +206,7 @@ proc res_tap {i side name} {
     return $x
 }
 
-foreach {letter first last} {1 va ve  a va vss  b vb vss  3 vref vss} {
+foreach {letter first last} {1 va ve  a va vss  b vb vss  3 vref vss  4 vref vss} {
     set units {}
     for {set i 0} {$i < $unit_count} {incr i} {
         if {[string index $pattern $i] eq $letter} { lappend units $i }
@@ -201,7 +216,7 @@ foreach {letter first last} {1 va ve  a va vss  b vb vss  3 vref vss} {
     res_tap [lindex $units 0] bottom $first
     for {set k 0} {$k < [llength $units] - 1} {incr k} {
         set side [expr {$k % 2 ? "bottom" : "top"}]
-        set join [expr {$letter eq "1" ? "j1" : $letter eq "3" ? "j3" : "j2$letter"}]
+        set join [expr {[string is digit $letter] ? "j$letter" : "j2$letter"}]
         set x1 [res_tap [lindex $units $k] $side $join]
         set x2 [res_tap [lindex $units $k+1] $side $join]
         hwire metal3 [res_track $side $join] $x1 $x2
@@ -211,7 +226,7 @@ foreach {letter first last} {1 va ve  a va vss  b vb vss  3 vref vss} {
 }
 
 # Dummies and the guard ring on vss
-foreach i {0 1 129 130} {
+foreach i [list 0 1 [expr {$unit_count - 2}] [expr {$unit_count - 1}]] {
     res_tap $i top vss
     res_tap $i bottom vss
 }
@@ -298,21 +313,28 @@ reach res_top.vss [expr {$mim_x - 23}] [res_track top vss]
 # ----------------------------------------------------------------------------
 # One row, common centroid about its middle with a dummy at each end. Each
 # finger is listed with its cell, left terminal, right terminal and gate.
+# An MPR finger sits outside each MPB finger, as the dummy does beside
+# MPA, so that every MPA and MPB finger has a long finger on one side and
+# its own cascode on the other.
 
 set fingers {
     core_leg   vdds vdds vdds
     core_leg   vdds da   vgp
     core_cas   da   va   vcp
+    core_leg   vdds dr   vgp
     core_leg   vdds db   vgp
     core_cas   db   vb   vcp
     core_leg   vdds dr   vgp
     core_cas   dr   vref vcp
+    core_cas   dr   vref vcp
     core_legn  vdds dn   vgp
     core_casn  dn   vbn  vcp
+    core_cas   vref dr   vcp
     core_cas   vref dr   vcp
     core_leg   dr   vdds vgp
     core_cas   vb   db   vcp
     core_leg   db   vdds vgp
+    core_leg   dr   vdds vgp
     core_cas   va   da   vcp
     core_leg   da   vdds vgp
     core_leg   vdds vdds vdds
@@ -321,10 +343,6 @@ set fingers {
     core_bias  vss  vbn  vbn
     core_bias  vss  ncs  vbn
     core_bias  ncs  vcp  vbn
-}
-set size {
-    core_leg {4 10}  core_legn {3.2 10}  core_cas {4 2}  core_casn {3.2 2}
-    core_diode {1 40}  core_bias {2 4}
 }
 
 set mos_top    {vcp vgp vdds}
@@ -353,7 +371,7 @@ foreach {cell left right gate} $fingers {
         set nmos_left $x
         continue
     }
-    lassign [dict get $size $cell] w l
+    lassign [dict get $mos_sizes $cell] type w l
     set half_active [expr {$l / 2.0 + 0.34}]
     set cx [expr {$x + $half_active}]
     place $cell $cx $mos_y
