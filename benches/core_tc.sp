@@ -28,12 +28,6 @@ cvref   vref  0  1p
 + v(xota.tail)=1.38 v(xota.f1)=0.39 v(xota.f2)=0.39 v(xota.vcn)=1.12
 + v(xota.nz)={vdd-1.16} v(xstartup.det)=0.19 v(xstartup.vst)={vdd-1.03}
 
-* A 1 Tohm shunt on every node gives the start-up's kick node a DC level once
-* it carries no current, and moves vref by 20 uV. Without it, sweep points at
-* ss and ff fail to converge, and ngspice's transient fallback lands on a
-* wrong solution with vref near 1 V.
-.option rshunt=1e12
-
 * ----------------------------------------------------------------------------
 * Two sweeps outward from 27 C
 * ----------------------------------------------------------------------------

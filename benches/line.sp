@@ -28,9 +28,8 @@ cpulse  pulse 0  5f
 * the Newton solution there and follows it to one end of the range.
 
 .control
-save vref supply
-op
-let start_v = v(supply)
+save vref
+let start_v = @vsupply[dc]
 set start = $&start_v
 dc vsupply $start 3.6 0.01
 set wr_singlescale

@@ -9,17 +9,15 @@
 .nodeset v(xdut.xloop.vb)={vddd < 1.14 ? 0.6166 : vddd < 1.26 ? 0.6112 : 0.6079}
 .nodeset v(xdut.xloop.vbn)={vddd < 1.14 ? 0.8263 : vddd < 1.26 ? 0.7881 : 0.7489}
 .nodeset v(xdut.vgp)={vddd < 1.14 ? 1.4869 : vddd < 1.26 ? 2.1387 : 2.4755}
-.nodeset v(xdut.xloop.xcore.da)={vddd < 1.14 ? 1.9669 : vddd < 1.26 ? 2.5516 : 2.8204}
-.nodeset v(xdut.xloop.xcore.db)={vddd < 1.14 ? 1.9669 : vddd < 1.26 ? 2.5516 : 2.8204}
+.nodeset v(xdut.xloop.xcore.da)={vddd < 1.14 ? 1.9669 : vddd < 1.26 ? 2.5515 : 2.8204}
+.nodeset v(xdut.xloop.xcore.db)={vddd < 1.14 ? 1.9669 : vddd < 1.26 ? 2.5515 : 2.8204}
 .nodeset v(xdut.xloop.xcore.dn)={vddd < 1.14 ? 1.9670 : vddd < 1.26 ? 2.5514 : 2.8200}
 .nodeset v(xdut.xloop.xcore.dr)={vddd < 1.14 ? 1.9669 : vddd < 1.26 ? 2.5515 : 2.8204}
-.nodeset v(xdut.xloop.xcore.vcp)={vddd < 1.14 ? 0.7684 : vddd < 1.26 ? 1.3959 : 1.7046}
+.nodeset v(xdut.xloop.xcore.vcp)={vddd < 1.14 ? 0.7684 : vddd < 1.26 ? 1.3959 : 1.7045}
 .nodeset v(xdut.xloop.xcore.ve)={vddd < 1.14 ? 0.5615 : vddd < 1.26 ? 0.5561 : 0.5528}
 .nodeset v(xdut.xloop.xintegrator.cmp)={vddd < 1.14 ? 0.8026 : vddd < 1.26 ? 0.9208 : 0.9684}
-.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7288 : vddd < 1.26 ? 0.8690 : 0.9170}
+.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7256 : vddd < 1.26 ? 0.8675 : 0.9159}
 .nodeset v(xdut.xloop.xintegrator.en)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.fb)={vddd < 1.14 ? 0.0998 : vddd < 1.26 ? 0.2434 : 0.3387}
-.nodeset v(xdut.xloop.xintegrator.fc)={vddd < 1.14 ? 0.0390 : vddd < 1.26 ? 0.0540 : 0.0557}
 .nodeset v(xdut.xloop.xintegrator.g1)={vddd < 1.14 ? 0.0081 : vddd < 1.26 ? 0.0297 : 0.0475}
 .nodeset v(xdut.xloop.xintegrator.g7)={vddd < 1.14 ? 0.0000 : vddd < 1.26 ? 0.0002 : 0.0002}
 .nodeset v(xdut.xloop.xintegrator.h)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
@@ -34,25 +32,25 @@
 .nodeset v(xdut.xloop.xintegrator.k2)={vddd < 1.14 ? 1.6590 : vddd < 1.26 ? 2.0190 : 2.1865}
 .nodeset v(xdut.xloop.xintegrator.k3)={vddd < 1.14 ? 1.6164 : vddd < 1.26 ? 1.9753 : 2.1414}
 .nodeset v(xdut.xloop.xintegrator.lkb)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.lkd)={vddd < 1.14 ? 0.0402 : vddd < 1.26 ? 0.1105 : 0.1822}
+.nodeset v(xdut.xloop.xintegrator.lkd)={vddd < 1.14 ? 0.0018 : vddd < 1.26 ? 0.0454 : 0.1764}
 .nodeset v(xdut.xloop.xintegrator.n1)={vddd < 1.14 ? 0.9276 : vddd < 1.26 ? 1.3550 : 1.5887}
 .nodeset v(xdut.xloop.xintegrator.out2)={vddd < 1.14 ? 0.7640 : vddd < 1.26 ? 0.8798 : 0.9251}
 .nodeset v(xdut.xloop.xintegrator.pb)={vddd < 1.14 ? 1.7511 : vddd < 1.26 ? 2.3931 : 2.7335}
-.nodeset v(xdut.xloop.xintegrator.pr)={vddd < 1.14 ? 0.7688 : vddd < 1.26 ? 1.1727 : 1.3830}
+.nodeset v(xdut.xloop.xintegrator.pr)={vddd < 1.14 ? 0.7688 : vddd < 1.26 ? 1.1727 : 1.3829}
 .nodeset v(xdut.xloop.xintegrator.pulseb)={vddd < 1.14 ? 0.0083 : vddd < 1.26 ? 1.1980 : 1.3194}
 .nodeset v(xdut.xloop.xintegrator.rb)={vddd < 1.14 ? 1.7129 : vddd < 1.26 ? 2.0752 : 2.2447}
 .nodeset v(xdut.xloop.xintegrator.rst)={vddd < 1.14 ? 0.6007 : vddd < 1.26 ? 0.5335 : 0.4661}
 .nodeset v(xdut.xloop.xintegrator.s)={vddd < 1.14 ? 0.8338 : vddd < 1.26 ? 0.9793 : 1.0471}
 .nodeset v(xdut.xloop.xintegrator.sb)={vddd < 1.14 ? 0.8543 : vddd < 1.26 ? 1.0268 : 1.1209}
-.nodeset v(xdut.xloop.xintegrator.tail)={vddd < 1.14 ? 1.8285 : vddd < 1.26 ? 1.9390 : 1.9630}
+.nodeset v(xdut.xloop.xintegrator.tail)={vddd < 1.14 ? 1.8286 : vddd < 1.26 ? 1.9391 : 1.9631}
 .nodeset v(xdut.xloop.xintegrator.vlg)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.xa)={vddd < 1.14 ? 0.8352 : vddd < 1.26 ? 0.7973 : 0.7581}
-.nodeset v(xdut.xloop.xintegrator.xb)={vddd < 1.14 ? 0.8236 : vddd < 1.26 ? 0.7803 : 0.7394}
+.nodeset v(xdut.xloop.xintegrator.xa)={vddd < 1.14 ? 0.8351 : vddd < 1.26 ? 0.7973 : 0.7580}
+.nodeset v(xdut.xloop.xintegrator.xb)={vddd < 1.14 ? 0.8340 : vddd < 1.26 ? 0.7939 : 0.7533}
 .nodeset v(xdut.xloop.xmirror.copy)={vddd < 1.14 ? 2.6635 : vddd < 1.26 ? 3.2766 : 3.5787}
-.nodeset v(xdut.xloop.xmirror.fold_copy)={vddd < 1.14 ? 2.4110 : vddd < 1.26 ? 3.0022 : 3.2912}
-.nodeset v(xdut.xloop.xmirror.fold_rail)={vddd < 1.14 ? 2.4110 : vddd < 1.26 ? 3.0021 : 3.2911}
+.nodeset v(xdut.xloop.xmirror.fold_copy)={vddd < 1.14 ? 2.4109 : vddd < 1.26 ? 3.0022 : 3.2912}
+.nodeset v(xdut.xloop.xmirror.fold_rail)={vddd < 1.14 ? 2.4110 : vddd < 1.26 ? 3.0021 : 3.2910}
 .nodeset v(xdut.xloop.xmirror.mirror_mid)={vddd < 1.14 ? 0.9714 : vddd < 1.26 ? 0.9343 : 0.8978}
-.nodeset v(xdut.xloop.xmirror.mirror_top)={vddd < 1.14 ? 1.9399 : vddd < 1.26 ? 1.8471 : 1.7543}
+.nodeset v(xdut.xloop.xmirror.mirror_top)={vddd < 1.14 ? 1.9399 : vddd < 1.26 ? 1.8471 : 1.7544}
 .nodeset v(xdut.xloop.xmirror.out_mid)={vddd < 1.14 ? 0.9707 : vddd < 1.26 ? 0.9354 : 0.8997}
 .nodeset v(xdut.xloop.xmirror.sense_gate)={vddd < 1.14 ? 1.0715 : vddd < 1.26 ? 1.0375 : 1.0032}
 .nodeset v(xdut.xloop.xmirror.stack_bias)={vddd < 1.14 ? 2.6113 : vddd < 1.26 ? 3.2084 : 3.5048}
@@ -60,7 +58,7 @@
 .nodeset v(xdut.xloop.xmirror.stack_rail)={vddd < 1.14 ? 2.6131 : vddd < 1.26 ? 3.2103 : 3.5067}
 .nodeset v(xdut.xloop.xmirror.tail)={vddd < 1.14 ? 1.6806 : vddd < 1.26 ? 2.2379 : 2.5449}
 .nodeset v(xdut.xloop.xmirror.vbp)={vddd < 1.14 ? 1.5566 : vddd < 1.26 ? 2.1940 : 2.5280}
-.nodeset v(xdut.xloop.xmirror.vcp)={vddd < 1.14 ? 1.5106 : vddd < 1.26 ? 2.1473 : 2.4799}
+.nodeset v(xdut.xloop.xmirror.vcp)={vddd < 1.14 ? 1.5106 : vddd < 1.26 ? 2.1473 : 2.4798}
 .nodeset v(xdut.xloop.xota.f1)={vddd < 1.14 ? 0.3798 : vddd < 1.26 ? 0.3903 : 0.4004}
 .nodeset v(xdut.xloop.xota.f2)={vddd < 1.14 ? 0.3797 : vddd < 1.26 ? 0.3901 : 0.4003}
 .nodeset v(xdut.xloop.xota.g1)={vddd < 1.14 ? 1.8784 : vddd < 1.26 ? 2.5366 : 2.8824}
@@ -71,4 +69,4 @@
 .nodeset v(xdut.xloop.xota.vcn)={vddd < 1.14 ? 1.1476 : vddd < 1.26 ? 1.1154 : 1.0823}
 .nodeset v(xdut.xloop.xstartup.det)={vddd < 1.14 ? 0.1732 : vddd < 1.26 ? 0.1898 : 0.2050}
 .nodeset v(xdut.xloop.xstartup.vst)={vddd < 1.14 ? 1.7714 : vddd < 1.26 ? 2.2682 : 2.5280}
-.nodeset v(xdut.xloop.iout)={vddd < 1.14 ? 0.6016 : vddd < 1.26 ? 0.5984 : 0.5965}
+.nodeset v(xdut.xloop.iout)={vddd < 1.14 ? 0.6017 : vddd < 1.26 ? 0.5986 : 0.5967}

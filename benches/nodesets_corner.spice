@@ -9,17 +9,15 @@
 .nodeset v(xdut.xloop.vb)={vddd < 1.14 ? 0.7143 : vddd < 1.26 ? 0.6112 : 0.4546}
 .nodeset v(xdut.xloop.vbn)={vddd < 1.14 ? 0.8666 : vddd < 1.26 ? 0.7881 : 0.6841}
 .nodeset v(xdut.vgp)={vddd < 1.14 ? 1.4780 : vddd < 1.26 ? 2.1387 : 2.5045}
-.nodeset v(xdut.xloop.xcore.da)={vddd < 1.14 ? 2.0601 : vddd < 1.26 ? 2.5516 : 2.6777}
-.nodeset v(xdut.xloop.xcore.db)={vddd < 1.14 ? 2.0601 : vddd < 1.26 ? 2.5516 : 2.6777}
-.nodeset v(xdut.xloop.xcore.dn)={vddd < 1.14 ? 2.0599 : vddd < 1.26 ? 2.5514 : 2.6778}
+.nodeset v(xdut.xloop.xcore.da)={vddd < 1.14 ? 2.0601 : vddd < 1.26 ? 2.5515 : 2.6777}
+.nodeset v(xdut.xloop.xcore.db)={vddd < 1.14 ? 2.0601 : vddd < 1.26 ? 2.5515 : 2.6777}
+.nodeset v(xdut.xloop.xcore.dn)={vddd < 1.14 ? 2.0598 : vddd < 1.26 ? 2.5514 : 2.6778}
 .nodeset v(xdut.xloop.xcore.dr)={vddd < 1.14 ? 2.0601 : vddd < 1.26 ? 2.5515 : 2.6777}
 .nodeset v(xdut.xloop.xcore.vcp)={vddd < 1.14 ? 0.8544 : vddd < 1.26 ? 1.3959 : 1.5841}
 .nodeset v(xdut.xloop.xcore.ve)={vddd < 1.14 ? 0.6720 : vddd < 1.26 ? 0.5561 : 0.3803}
 .nodeset v(xdut.xloop.xintegrator.cmp)={vddd < 1.14 ? 0.7927 : vddd < 1.26 ? 0.9208 : 0.9988}
-.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7307 : vddd < 1.26 ? 0.8690 : 0.9267}
+.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7283 : vddd < 1.26 ? 0.8675 : 0.9252}
 .nodeset v(xdut.xloop.xintegrator.en)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.fb)={vddd < 1.14 ? 0.0673 : vddd < 1.26 ? 0.2434 : 0.4119}
-.nodeset v(xdut.xloop.xintegrator.fc)={vddd < 1.14 ? 0.0284 : vddd < 1.26 ? 0.0540 : 0.0655}
 .nodeset v(xdut.xloop.xintegrator.g1)={vddd < 1.14 ? 0.0043 : vddd < 1.26 ? 0.0297 : 0.0608}
 .nodeset v(xdut.xloop.xintegrator.g7)={vddd < 1.14 ? 0.0000 : vddd < 1.26 ? 0.0002 : 0.0002}
 .nodeset v(xdut.xloop.xintegrator.h)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
@@ -34,7 +32,7 @@
 .nodeset v(xdut.xloop.xintegrator.k2)={vddd < 1.14 ? 1.6589 : vddd < 1.26 ? 2.0190 : 2.1960}
 .nodeset v(xdut.xloop.xintegrator.k3)={vddd < 1.14 ? 1.6222 : vddd < 1.26 ? 1.9753 : 2.1420}
 .nodeset v(xdut.xloop.xintegrator.lkb)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.lkd)={vddd < 1.14 ? 0.2139 : vddd < 1.26 ? 0.1105 : 0.0585}
+.nodeset v(xdut.xloop.xintegrator.lkd)={vddd < 1.14 ? 0.0009 : vddd < 1.26 ? 0.0454 : 0.0583}
 .nodeset v(xdut.xloop.xintegrator.n1)={vddd < 1.14 ? 0.8657 : vddd < 1.26 ? 1.3550 : 1.7076}
 .nodeset v(xdut.xloop.xintegrator.out2)={vddd < 1.14 ? 0.7630 : vddd < 1.26 ? 0.8798 : 0.9382}
 .nodeset v(xdut.xloop.xintegrator.pb)={vddd < 1.14 ? 1.7093 : vddd < 1.26 ? 2.3931 : 2.8106}
@@ -44,21 +42,21 @@
 .nodeset v(xdut.xloop.xintegrator.rst)={vddd < 1.14 ? 0.6533 : vddd < 1.26 ? 0.5335 : 0.3660}
 .nodeset v(xdut.xloop.xintegrator.s)={vddd < 1.14 ? 0.8164 : vddd < 1.26 ? 0.9793 : 1.0962}
 .nodeset v(xdut.xloop.xintegrator.sb)={vddd < 1.14 ? 0.8296 : vddd < 1.26 ? 1.0268 : 1.2139}
-.nodeset v(xdut.xloop.xintegrator.tail)={vddd < 1.14 ? 1.8587 : vddd < 1.26 ? 1.9390 : 1.9109}
+.nodeset v(xdut.xloop.xintegrator.tail)={vddd < 1.14 ? 1.8588 : vddd < 1.26 ? 1.9391 : 1.9110}
 .nodeset v(xdut.xloop.xintegrator.vlg)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.xa)={vddd < 1.14 ? 0.8598 : vddd < 1.26 ? 0.7973 : 0.7128}
-.nodeset v(xdut.xloop.xintegrator.xb)={vddd < 1.14 ? 0.8515 : vddd < 1.26 ? 0.7803 : 0.6897}
+.nodeset v(xdut.xloop.xintegrator.xa)={vddd < 1.14 ? 0.8598 : vddd < 1.26 ? 0.7973 : 0.7127}
+.nodeset v(xdut.xloop.xintegrator.xb)={vddd < 1.14 ? 0.8589 : vddd < 1.26 ? 0.7939 : 0.7071}
 .nodeset v(xdut.xloop.xmirror.copy)={vddd < 1.14 ? 2.6690 : vddd < 1.26 ? 3.2766 : 3.5733}
 .nodeset v(xdut.xloop.xmirror.fold_copy)={vddd < 1.14 ? 2.4532 : vddd < 1.26 ? 3.0022 : 3.2269}
-.nodeset v(xdut.xloop.xmirror.fold_rail)={vddd < 1.14 ? 2.4533 : vddd < 1.26 ? 3.0021 : 3.2267}
+.nodeset v(xdut.xloop.xmirror.fold_rail)={vddd < 1.14 ? 2.4533 : vddd < 1.26 ? 3.0021 : 3.2266}
 .nodeset v(xdut.xloop.xmirror.mirror_mid)={vddd < 1.14 ? 1.0001 : vddd < 1.26 ? 0.9343 : 0.8583}
 .nodeset v(xdut.xloop.xmirror.mirror_top)={vddd < 1.14 ? 2.0166 : vddd < 1.26 ? 1.8471 : 1.6353}
 .nodeset v(xdut.xloop.xmirror.out_mid)={vddd < 1.14 ? 0.9992 : vddd < 1.26 ? 0.9354 : 0.8604}
 .nodeset v(xdut.xloop.xmirror.sense_gate)={vddd < 1.14 ? 1.0917 : vddd < 1.26 ? 1.0375 : 0.9810}
 .nodeset v(xdut.xloop.xmirror.stack_bias)={vddd < 1.14 ? 2.6219 : vddd < 1.26 ? 3.2084 : 3.4888}
-.nodeset v(xdut.xloop.xmirror.stack_copy)={vddd < 1.14 ? 2.6239 : vddd < 1.26 ? 3.2103 : 3.4906}
+.nodeset v(xdut.xloop.xmirror.stack_copy)={vddd < 1.14 ? 2.6239 : vddd < 1.26 ? 3.2103 : 3.4905}
 .nodeset v(xdut.xloop.xmirror.stack_rail)={vddd < 1.14 ? 2.6239 : vddd < 1.26 ? 3.2103 : 3.4905}
-.nodeset v(xdut.xloop.xmirror.tail)={vddd < 1.14 ? 1.6381 : vddd < 1.26 ? 2.2379 : 2.6156}
+.nodeset v(xdut.xloop.xmirror.tail)={vddd < 1.14 ? 1.6381 : vddd < 1.26 ? 2.2379 : 2.6155}
 .nodeset v(xdut.xloop.xmirror.vbp)={vddd < 1.14 ? 1.5354 : vddd < 1.26 ? 2.1940 : 2.5727}
 .nodeset v(xdut.xloop.xmirror.vcp)={vddd < 1.14 ? 1.5050 : vddd < 1.26 ? 2.1473 : 2.5002}
 .nodeset v(xdut.xloop.xota.f1)={vddd < 1.14 ? 0.3629 : vddd < 1.26 ? 0.3903 : 0.4443}
@@ -71,4 +69,4 @@
 .nodeset v(xdut.xloop.xota.vcn)={vddd < 1.14 ? 1.1746 : vddd < 1.26 ? 1.1154 : 1.0547}
 .nodeset v(xdut.xloop.xstartup.det)={vddd < 1.14 ? 0.1667 : vddd < 1.26 ? 0.1898 : 0.2135}
 .nodeset v(xdut.xloop.xstartup.vst)={vddd < 1.14 ? 1.7390 : vddd < 1.26 ? 2.2682 : 2.5803}
-.nodeset v(xdut.xloop.iout)={vddd < 1.14 ? 0.6004 : vddd < 1.26 ? 0.5984 : 0.5952}
+.nodeset v(xdut.xloop.iout)={vddd < 1.14 ? 0.6005 : vddd < 1.26 ? 0.5986 : 0.5954}

@@ -77,7 +77,7 @@ proc solve {name corner guesses} {
         lappend deck ".lib $models/corner$kind.lib ${lower}_$passive"
     }
     lappend deck ".lib $models/cornerDIO.lib dio_$process"
-    lappend deck ".option reltol=1e-4 method=gear itl1=500" ".temp 27"
+    lappend deck ".option reltol=1e-4 method=gear itl1=500 rshunt=1e12" ".temp 27"
     lappend deck ".param vdd=$vdd" ".param vddd=$vddd"
     foreach cell {ensor_core ensor_ota ensor_startup ensor_mirror ensor_integrator} {
         lappend deck ".include [file join $root build xschem $cell.spice]"

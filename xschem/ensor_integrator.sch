@@ -122,24 +122,6 @@ C {lab_pin.sym} 1380 -60 0 0 {name=l62 lab=out2}
 C {lab_pin.sym} 1420 -30 0 1 {name=l63 lab=cmp}
 C {lab_pin.sym} 1420 -60 0 1 {name=l64 lab=vlg}
 T {same as MC1N} 1490 -72 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 80 0 0 {name=MFA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 50 0 1 {name=l65 lab=out2}
-C {lab_pin.sym} 1380 80 0 0 {name=l66 lab=cmp}
-C {lab_pin.sym} 1420 110 0 1 {name=l67 lab=fb}
-C {lab_pin.sym} 1420 80 0 1 {name=l68 lab=vss}
-T {adds 1 uA to out2 as cmp rises, so it snaps} 1490 68 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 220 0 0 {name=MFB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 190 0 1 {name=l69 lab=fb}
-C {lab_pin.sym} 1380 220 0 0 {name=l70 lab=vbn}
-C {lab_pin.sym} 1420 250 0 1 {name=l71 lab=fc}
-C {lab_pin.sym} 1420 220 0 1 {name=l72 lab=vss}
-T {two vbn units in series, 0.5 uA} 1490 208 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 360 0 0 {name=MFC l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 330 0 1 {name=l73 lab=fc}
-C {lab_pin.sym} 1380 360 0 0 {name=l74 lab=vbn}
-C {lab_pin.sym} 1420 390 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1420 360 0 1 {name=l76 lab=vss}
-T {same as MFB} 1490 348 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 500 0 0 {name=MG1A l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l77 lab=n1}
 C {lab_pin.sym} 1380 500 0 0 {name=l78 lab=cmp}
@@ -426,3 +408,7 @@ C {lab_pin.sym} 3180 1480 0 0 {name=l976 lab=hb}
 C {lab_pin.sym} 3220 1510 0 1 {name=l977 lab=en}
 C {lab_pin.sym} 3220 1480 0 1 {name=l978 lab=vlg}
 T {same as MEN} 3290 1468 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 80 0 0 {name=CPF w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1400 50 0 1 {name=l981 lab=n1}
+C {lab_pin.sym} 1400 110 0 1 {name=l982 lab=out2}
+T {24 fF from n1: positive feedback on edges only, so the DC transfer stays single-valued} 1490 68 0 0 0.18 0.18 {}
