@@ -9,10 +9,9 @@ CORNER  := tt_27C_3v3
 CELLS   := ensor_core ensor_ota ensor_startup ensor_mirror ensor_integrator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
-LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout units signoff pending test sim clean
+.PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean
 
 # Whole circuit at typical
 all: netlists cosim
@@ -28,12 +27,26 @@ cosim: build/cosim/ensor_counter.vvp
 build/cosim/ensor_counter.vvp: rtl/ensor_counter.sv benches/ensor_counter_cosim.sv scripts/cosim.tcl
 	tclsh scripts/cosim.tcl
 
-# Drawn blocks, one Magic script each, written to build/gds
+# Drawn blocks, one Magic script each, written to build/gds. Magic can exit 0
+# after a script error, so the GDS is removed first and must exist after.
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	@test -s $@ || { echo "layout: $* wrote no $@" >&2; exit 1; }
+
+# Pictures of the drawn blocks for the documents, committed in doc/img
+pictures: layout
+	@for cell in $(DRAWN); do \
+	    QT_QPA_PLATFORM=offscreen klayout -zz -r scripts/layout_png.py \
+	        -rd cell=$$cell -rd out=doc/img/$$cell.png || exit 1; \
+	done
+
+# Operating-point guesses for the DC and AC benches, committed in benches/
+nodesets: netlists
+	tclsh scripts/nodesets.tcl
 
 units:
 	tclsh tests/all.tcl
@@ -43,7 +56,7 @@ sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration whole; the pending list is printed whatever the verdict
-signoff: netlists cosim $(LAYOUTS)
+signoff: netlists cosim layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

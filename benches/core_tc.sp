@@ -32,7 +32,12 @@ cvref   vref  0  1p
 * Two sweeps outward from 27 C
 * ----------------------------------------------------------------------------
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 save vref
 dc temp 27 -40 -1
 set wr_singlescale

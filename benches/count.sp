@@ -32,7 +32,12 @@ cpulse  pulse 0  5f
 * Bench sink on the sensed rail: none, then 80 uA sensed in all
 isink   vdds  0  pwl(0 0 62u 0 63u {sink})
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 save vmeter#branch pulse vref
 tran 5n 82u
 

@@ -33,7 +33,12 @@ cpulse  pulse 0  5f
 * transient op is cut to 10 ns, so that a failed Newton solution cannot hand
 * the run a settled start-up instead.
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 optran 1 1 1 1n 10n 0
 save pulse
 tran 10n 40u

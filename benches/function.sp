@@ -76,7 +76,12 @@ abridge_out [d_count11 d_count10 d_count9 d_count8 d_count7 d_count6
 +           bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 save vmeter#branch pulse count11 count10 count9 count8 count7 count6
 +    count5 count4 count3 count2 count1 count0 done pass over
 tran 10n 130u

@@ -27,7 +27,12 @@ cvref   vref  0  1p
 cpulse  pulse 0  5f
 rleak   vdds  0  {leak}
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 save pulse vdds
 tran 10n 60u
 meas tran vdds_v find v(vdds) at=59u

@@ -4,13 +4,15 @@
 * ============================================================================
 
 .include spice/ensor.spice
-.include benches/nodesets_corner.spice
+.include benches/nodesets_line.spice
+
+.param supply_v = {vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies and device under test
 * ----------------------------------------------------------------------------
 
-vsupply  supply  0     {vdd}
+vsupply  supply  0     {supply_v}
 rvdd     supply  vdd   1
 rvdda    supply  vdda  1
 vdigital digital 0     {vddd}
@@ -22,24 +24,39 @@ cvref   vref  0  1p
 cpulse  pulse 0  5f
 
 * ----------------------------------------------------------------------------
-* Two sweeps outward from the corner supply
+* Supply steps of 100 mV, each a Newton solution
 * ----------------------------------------------------------------------------
-* The starting guesses hold at the corner supply, so each sweep starts from
-* the Newton solution there and follows it to one end of the range.
+* A DC sweep loses the solution when cold, because the integrator's DC point
+* has a very high loop gain. Each supply is therefore solved as an operating
+* point of its own, from guesses that scripts/nodesets.tcl took from the
+* solution at that supply and corner.
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
-save vref
-let start_v = @vsupply[dc]
-set start = $&start_v
-dc vsupply $start 3.6 0.01
+alterparam npn13g2 selft=0
+set supplies = ( )
+set outputs = ( )
+let tenths = 27
+while tenths <= 36
+  let supply_now = tenths / 10
+  alterparam supply_v = $&supply_now
+  reset
+  op
+  let vref_now = v(vref)
+  set supplies = ( $supplies $&supply_now )
+  set outputs = ( $outputs $&vref_now )
+  let tenths = tenths + 1
+end
+
+setplot new
+compose supply values $supplies
+compose vref values $outputs
+setscale supply
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(vref)
-
-dc vsupply $start 2.7 -0.01
-unset wr_vecnames
-set appendwrite
-wrdata line.dat v(vref)
+wrdata line.dat vref
 .endc
 
 .end

@@ -2,7 +2,9 @@
 * nodesets_27c.spice  Operating-point guesses at 27 C for each corner
 * ============================================================================
 * Written by scripts/nodesets.tcl (make nodesets) from Newton solutions of
-* the schematic netlists. Values are ss, tt and ff, chosen by vddd.
+* the schematic netlists.
+
+* Values are ss, tt and ff, chosen by vddd.
 
 .nodeset v(xdut.xloop.regulate)={vddd < 1.14 ? 1.6947 : vddd < 1.26 ? 2.3577 : 2.7020}
 .nodeset v(xdut.xloop.va)={vddd < 1.14 ? 0.6166 : vddd < 1.26 ? 0.6112 : 0.6079}
@@ -15,35 +17,35 @@
 .nodeset v(xdut.xloop.xcore.dr)={vddd < 1.14 ? 1.9669 : vddd < 1.26 ? 2.5515 : 2.8204}
 .nodeset v(xdut.xloop.xcore.vcp)={vddd < 1.14 ? 0.7684 : vddd < 1.26 ? 1.3959 : 1.7045}
 .nodeset v(xdut.xloop.xcore.ve)={vddd < 1.14 ? 0.5615 : vddd < 1.26 ? 0.5561 : 0.5528}
-.nodeset v(xdut.xloop.xintegrator.cmp)={vddd < 1.14 ? 0.8026 : vddd < 1.26 ? 0.9208 : 0.9684}
-.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7256 : vddd < 1.26 ? 0.8675 : 0.9159}
-.nodeset v(xdut.xloop.xintegrator.en)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
+.nodeset v(xdut.xloop.xintegrator.cmp)={vddd < 1.14 ? 0.8025 : vddd < 1.26 ? 0.9207 : 0.9683}
+.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7254 : vddd < 1.26 ? 0.8674 : 0.9158}
+.nodeset v(xdut.xloop.xintegrator.en)={vddd < 1.14 ? 1.7142 : vddd < 1.26 ? 2.0760 : 2.2455}
 .nodeset v(xdut.xloop.xintegrator.g1)={vddd < 1.14 ? 0.0081 : vddd < 1.26 ? 0.0297 : 0.0475}
 .nodeset v(xdut.xloop.xintegrator.g7)={vddd < 1.14 ? 0.0000 : vddd < 1.26 ? 0.0002 : 0.0002}
-.nodeset v(xdut.xloop.xintegrator.h)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.h1)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.h2)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.h3)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.hb)={vddd < 1.14 ? 0.0015 : vddd < 1.26 ? 0.0012 : 0.0012}
-.nodeset v(xdut.xloop.xintegrator.j1)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.j2)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.j3)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
-.nodeset v(xdut.xloop.xintegrator.k1)={vddd < 1.14 ? 1.6896 : vddd < 1.26 ? 2.0505 : 2.2191}
-.nodeset v(xdut.xloop.xintegrator.k2)={vddd < 1.14 ? 1.6590 : vddd < 1.26 ? 2.0190 : 2.1865}
-.nodeset v(xdut.xloop.xintegrator.k3)={vddd < 1.14 ? 1.6164 : vddd < 1.26 ? 1.9753 : 2.1414}
-.nodeset v(xdut.xloop.xintegrator.lkb)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
+.nodeset v(xdut.xloop.xintegrator.h)={vddd < 1.14 ? 1.6759 : vddd < 1.26 ? 2.0231 : 2.1806}
+.nodeset v(xdut.xloop.xintegrator.h1)={vddd < 1.14 ? 1.7055 : vddd < 1.26 ? 2.0645 : 2.2318}
+.nodeset v(xdut.xloop.xintegrator.h2)={vddd < 1.14 ? 1.6963 : vddd < 1.26 ? 2.0520 : 2.2167}
+.nodeset v(xdut.xloop.xintegrator.h3)={vddd < 1.14 ? 1.6865 : vddd < 1.26 ? 2.0384 : 2.1999}
+.nodeset v(xdut.xloop.xintegrator.hb)={vddd < 1.14 ? 0.0016 : vddd < 1.26 ? 0.0013 : 0.0012}
+.nodeset v(xdut.xloop.xintegrator.j1)={vddd < 1.14 ? 1.7142 : vddd < 1.26 ? 2.0760 : 2.2455}
+.nodeset v(xdut.xloop.xintegrator.j2)={vddd < 1.14 ? 1.7142 : vddd < 1.26 ? 2.0760 : 2.2455}
+.nodeset v(xdut.xloop.xintegrator.j3)={vddd < 1.14 ? 1.7142 : vddd < 1.26 ? 2.0760 : 2.2455}
+.nodeset v(xdut.xloop.xintegrator.k1)={vddd < 1.14 ? 1.6892 : vddd < 1.26 ? 2.0503 : 2.2189}
+.nodeset v(xdut.xloop.xintegrator.k2)={vddd < 1.14 ? 1.6586 : vddd < 1.26 ? 2.0188 : 2.1863}
+.nodeset v(xdut.xloop.xintegrator.k3)={vddd < 1.14 ? 1.6161 : vddd < 1.26 ? 1.9750 : 2.1412}
+.nodeset v(xdut.xloop.xintegrator.lkb)={vddd < 1.14 ? 1.7142 : vddd < 1.26 ? 2.0760 : 2.2455}
 .nodeset v(xdut.xloop.xintegrator.lkd)={vddd < 1.14 ? 0.0018 : vddd < 1.26 ? 0.0454 : 0.1764}
-.nodeset v(xdut.xloop.xintegrator.n1)={vddd < 1.14 ? 0.9276 : vddd < 1.26 ? 1.3550 : 1.5887}
-.nodeset v(xdut.xloop.xintegrator.out2)={vddd < 1.14 ? 0.7640 : vddd < 1.26 ? 0.8798 : 0.9251}
+.nodeset v(xdut.xloop.xintegrator.n1)={vddd < 1.14 ? 0.9272 : vddd < 1.26 ? 1.3548 : 1.5885}
+.nodeset v(xdut.xloop.xintegrator.out2)={vddd < 1.14 ? 0.7639 : vddd < 1.26 ? 0.8797 : 0.9250}
 .nodeset v(xdut.xloop.xintegrator.pb)={vddd < 1.14 ? 1.7511 : vddd < 1.26 ? 2.3931 : 2.7335}
-.nodeset v(xdut.xloop.xintegrator.pr)={vddd < 1.14 ? 0.7688 : vddd < 1.26 ? 1.1727 : 1.3829}
+.nodeset v(xdut.xloop.xintegrator.pr)={vddd < 1.14 ? 0.7685 : vddd < 1.26 ? 1.1725 : 1.3827}
 .nodeset v(xdut.xloop.xintegrator.pulseb)={vddd < 1.14 ? 0.0083 : vddd < 1.26 ? 1.1980 : 1.3194}
-.nodeset v(xdut.xloop.xintegrator.rb)={vddd < 1.14 ? 1.7129 : vddd < 1.26 ? 2.0752 : 2.2447}
+.nodeset v(xdut.xloop.xintegrator.rb)={vddd < 1.14 ? 1.7126 : vddd < 1.26 ? 2.0750 : 2.2445}
 .nodeset v(xdut.xloop.xintegrator.rst)={vddd < 1.14 ? 0.6007 : vddd < 1.26 ? 0.5335 : 0.4661}
-.nodeset v(xdut.xloop.xintegrator.s)={vddd < 1.14 ? 0.8338 : vddd < 1.26 ? 0.9793 : 1.0471}
-.nodeset v(xdut.xloop.xintegrator.sb)={vddd < 1.14 ? 0.8543 : vddd < 1.26 ? 1.0268 : 1.1209}
+.nodeset v(xdut.xloop.xintegrator.s)={vddd < 1.14 ? 0.8336 : vddd < 1.26 ? 0.9792 : 1.0470}
+.nodeset v(xdut.xloop.xintegrator.sb)={vddd < 1.14 ? 0.8541 : vddd < 1.26 ? 1.0266 : 1.1208}
 .nodeset v(xdut.xloop.xintegrator.tail)={vddd < 1.14 ? 1.8286 : vddd < 1.26 ? 1.9391 : 1.9631}
-.nodeset v(xdut.xloop.xintegrator.vlg)={vddd < 1.14 ? 1.7145 : vddd < 1.26 ? 2.0763 : 2.2457}
+.nodeset v(xdut.xloop.xintegrator.vlg)={vddd < 1.14 ? 1.7142 : vddd < 1.26 ? 2.0760 : 2.2455}
 .nodeset v(xdut.xloop.xintegrator.xa)={vddd < 1.14 ? 0.8351 : vddd < 1.26 ? 0.7973 : 0.7580}
 .nodeset v(xdut.xloop.xintegrator.xb)={vddd < 1.14 ? 0.8340 : vddd < 1.26 ? 0.7939 : 0.7533}
 .nodeset v(xdut.xloop.xmirror.copy)={vddd < 1.14 ? 2.6635 : vddd < 1.26 ? 3.2766 : 3.5787}

@@ -2,7 +2,9 @@
 * nodesets_corner.spice  Operating-point guesses at each corner's temperature
 * ============================================================================
 * Written by scripts/nodesets.tcl (make nodesets) from Newton solutions of
-* the schematic netlists. Values are ss, tt and ff, chosen by vddd.
+* the schematic netlists.
+
+* Values are ss, tt and ff, chosen by vddd.
 
 .nodeset v(xdut.xloop.regulate)={vddd < 1.14 ? 1.6642 : vddd < 1.26 ? 2.3577 : 2.7665}
 .nodeset v(xdut.xloop.va)={vddd < 1.14 ? 0.7143 : vddd < 1.26 ? 0.6112 : 0.4546}
@@ -15,35 +17,35 @@
 .nodeset v(xdut.xloop.xcore.dr)={vddd < 1.14 ? 2.0601 : vddd < 1.26 ? 2.5515 : 2.6777}
 .nodeset v(xdut.xloop.xcore.vcp)={vddd < 1.14 ? 0.8544 : vddd < 1.26 ? 1.3959 : 1.5841}
 .nodeset v(xdut.xloop.xcore.ve)={vddd < 1.14 ? 0.6720 : vddd < 1.26 ? 0.5561 : 0.3803}
-.nodeset v(xdut.xloop.xintegrator.cmp)={vddd < 1.14 ? 0.7927 : vddd < 1.26 ? 0.9208 : 0.9988}
-.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7283 : vddd < 1.26 ? 0.8675 : 0.9252}
-.nodeset v(xdut.xloop.xintegrator.en)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
+.nodeset v(xdut.xloop.xintegrator.cmp)={vddd < 1.14 ? 0.7926 : vddd < 1.26 ? 0.9207 : 0.9987}
+.nodeset v(xdut.xloop.xintegrator.cs2)={vddd < 1.14 ? 0.7281 : vddd < 1.26 ? 0.8674 : 0.9251}
+.nodeset v(xdut.xloop.xintegrator.en)={vddd < 1.14 ? 1.7068 : vddd < 1.26 ? 2.0760 : 2.2659}
 .nodeset v(xdut.xloop.xintegrator.g1)={vddd < 1.14 ? 0.0043 : vddd < 1.26 ? 0.0297 : 0.0608}
 .nodeset v(xdut.xloop.xintegrator.g7)={vddd < 1.14 ? 0.0000 : vddd < 1.26 ? 0.0002 : 0.0002}
-.nodeset v(xdut.xloop.xintegrator.h)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.h1)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.h2)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.h3)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.hb)={vddd < 1.14 ? 0.0011 : vddd < 1.26 ? 0.0012 : 0.0017}
-.nodeset v(xdut.xloop.xintegrator.j1)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.j2)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.j3)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
-.nodeset v(xdut.xloop.xintegrator.k1)={vddd < 1.14 ? 1.6854 : vddd < 1.26 ? 2.0505 : 2.2346}
-.nodeset v(xdut.xloop.xintegrator.k2)={vddd < 1.14 ? 1.6589 : vddd < 1.26 ? 2.0190 : 2.1960}
-.nodeset v(xdut.xloop.xintegrator.k3)={vddd < 1.14 ? 1.6222 : vddd < 1.26 ? 1.9753 : 2.1420}
-.nodeset v(xdut.xloop.xintegrator.lkb)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
+.nodeset v(xdut.xloop.xintegrator.h)={vddd < 1.14 ? 1.6712 : vddd < 1.26 ? 2.0231 : 2.2004}
+.nodeset v(xdut.xloop.xintegrator.h1)={vddd < 1.14 ? 1.6988 : vddd < 1.26 ? 2.0645 : 2.2516}
+.nodeset v(xdut.xloop.xintegrator.h2)={vddd < 1.14 ? 1.6903 : vddd < 1.26 ? 2.0520 : 2.2362}
+.nodeset v(xdut.xloop.xintegrator.h3)={vddd < 1.14 ? 1.6811 : vddd < 1.26 ? 2.0384 : 2.2193}
+.nodeset v(xdut.xloop.xintegrator.hb)={vddd < 1.14 ? 0.0011 : vddd < 1.26 ? 0.0013 : 0.0017}
+.nodeset v(xdut.xloop.xintegrator.j1)={vddd < 1.14 ? 1.7068 : vddd < 1.26 ? 2.0760 : 2.2658}
+.nodeset v(xdut.xloop.xintegrator.j2)={vddd < 1.14 ? 1.7068 : vddd < 1.26 ? 2.0760 : 2.2658}
+.nodeset v(xdut.xloop.xintegrator.j3)={vddd < 1.14 ? 1.7068 : vddd < 1.26 ? 2.0760 : 2.2658}
+.nodeset v(xdut.xloop.xintegrator.k1)={vddd < 1.14 ? 1.6851 : vddd < 1.26 ? 2.0503 : 2.2344}
+.nodeset v(xdut.xloop.xintegrator.k2)={vddd < 1.14 ? 1.6585 : vddd < 1.26 ? 2.0188 : 2.1958}
+.nodeset v(xdut.xloop.xintegrator.k3)={vddd < 1.14 ? 1.6218 : vddd < 1.26 ? 1.9750 : 2.1418}
+.nodeset v(xdut.xloop.xintegrator.lkb)={vddd < 1.14 ? 1.7068 : vddd < 1.26 ? 2.0760 : 2.2658}
 .nodeset v(xdut.xloop.xintegrator.lkd)={vddd < 1.14 ? 0.0009 : vddd < 1.26 ? 0.0454 : 0.0583}
-.nodeset v(xdut.xloop.xintegrator.n1)={vddd < 1.14 ? 0.8657 : vddd < 1.26 ? 1.3550 : 1.7076}
-.nodeset v(xdut.xloop.xintegrator.out2)={vddd < 1.14 ? 0.7630 : vddd < 1.26 ? 0.8798 : 0.9382}
+.nodeset v(xdut.xloop.xintegrator.n1)={vddd < 1.14 ? 0.8653 : vddd < 1.26 ? 1.3548 : 1.7074}
+.nodeset v(xdut.xloop.xintegrator.out2)={vddd < 1.14 ? 0.7629 : vddd < 1.26 ? 0.8797 : 0.9381}
 .nodeset v(xdut.xloop.xintegrator.pb)={vddd < 1.14 ? 1.7093 : vddd < 1.26 ? 2.3931 : 2.8106}
-.nodeset v(xdut.xloop.xintegrator.pr)={vddd < 1.14 ? 0.7197 : vddd < 1.26 ? 1.1727 : 1.4805}
+.nodeset v(xdut.xloop.xintegrator.pr)={vddd < 1.14 ? 0.7194 : vddd < 1.26 ? 1.1725 : 1.4802}
 .nodeset v(xdut.xloop.xintegrator.pulseb)={vddd < 1.14 ? 0.0000 : vddd < 1.26 ? 1.1980 : 1.3196}
-.nodeset v(xdut.xloop.xintegrator.rb)={vddd < 1.14 ? 1.7052 : vddd < 1.26 ? 2.0752 : 2.2651}
+.nodeset v(xdut.xloop.xintegrator.rb)={vddd < 1.14 ? 1.7048 : vddd < 1.26 ? 2.0750 : 2.2649}
 .nodeset v(xdut.xloop.xintegrator.rst)={vddd < 1.14 ? 0.6533 : vddd < 1.26 ? 0.5335 : 0.3660}
-.nodeset v(xdut.xloop.xintegrator.s)={vddd < 1.14 ? 0.8164 : vddd < 1.26 ? 0.9793 : 1.0962}
-.nodeset v(xdut.xloop.xintegrator.sb)={vddd < 1.14 ? 0.8296 : vddd < 1.26 ? 1.0268 : 1.2139}
+.nodeset v(xdut.xloop.xintegrator.s)={vddd < 1.14 ? 0.8162 : vddd < 1.26 ? 0.9792 : 1.0961}
+.nodeset v(xdut.xloop.xintegrator.sb)={vddd < 1.14 ? 0.8295 : vddd < 1.26 ? 1.0266 : 1.2138}
 .nodeset v(xdut.xloop.xintegrator.tail)={vddd < 1.14 ? 1.8588 : vddd < 1.26 ? 1.9391 : 1.9110}
-.nodeset v(xdut.xloop.xintegrator.vlg)={vddd < 1.14 ? 1.7072 : vddd < 1.26 ? 2.0763 : 2.2661}
+.nodeset v(xdut.xloop.xintegrator.vlg)={vddd < 1.14 ? 1.7068 : vddd < 1.26 ? 2.0760 : 2.2659}
 .nodeset v(xdut.xloop.xintegrator.xa)={vddd < 1.14 ? 0.8598 : vddd < 1.26 ? 0.7973 : 0.7127}
 .nodeset v(xdut.xloop.xintegrator.xb)={vddd < 1.14 ? 0.8589 : vddd < 1.26 ? 0.7939 : 0.7071}
 .nodeset v(xdut.xloop.xmirror.copy)={vddd < 1.14 ? 2.6690 : vddd < 1.26 ? 3.2766 : 3.5733}

@@ -39,7 +39,12 @@ cpulse  pulse 0  5f
 * is not small against the leg gates above 1 MHz. The two are combined as
 * T = (Tv Ti - 1) / (Tv + Ti + 2).
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 save xdut.vgp xdut.vgp_ota v.xdut.vinject#branch
 ac dec 20 1 1g
 let voltage_gain = -v(xdut.vgp_ota) / v(xdut.vgp)

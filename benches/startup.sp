@@ -24,7 +24,12 @@ xdut  vdd vdda vddd 0 vref vdds pulse ensor
 cvref   vref  0  1p
 cpulse  pulse 0  5f
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 save vref pulse
 tran 10n 40u
 set wr_singlescale

@@ -27,7 +27,12 @@ cpulse  pulse 0  5f
 * Each sweep starts from the Newton solution at 27 C and follows it in half
 * degree steps, which the integrator's mid-rail DC point needs when cold.
 
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
 .control
+alterparam npn13g2 selft=0
+reset
 save vref
 dc temp 27 -40 -0.5
 set wr_singlescale

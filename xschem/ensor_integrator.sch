@@ -355,17 +355,7 @@ C {lab_pin.sym} 3220 190 0 1 {name=l941 lab=h3}
 C {lab_pin.sym} 3180 220 0 0 {name=l942 lab=pr}
 C {lab_pin.sym} 3220 250 0 1 {name=l943 lab=h}
 C {lab_pin.sym} 3220 220 0 1 {name=l944 lab=vlg}
-T {same as MHC1, recharges h} 3290 208 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3200 360 0 0 {name=MHU l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 330 0 1 {name=l945 lab=vlg}
-C {lab_pin.sym} 3180 360 0 0 {name=l946 lab=sb}
-C {lab_pin.sym} 3220 390 0 1 {name=l947 lab=h}
-C {lab_pin.sym} 3220 360 0 1 {name=l948 lab=vlg}
-T {holds h at vlg during the reset} 3290 348 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 500 0 0 {name=CH w=12u l=12u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 3200 470 0 1 {name=l949 lab=h}
-C {lab_pin.sym} 3200 530 0 1 {name=l950 lab=rst}
-T {the falling rst edge pulls h low: 400 ns to the MHN threshold} 3290 488 0 0 0.18 0.18 {}
+T {same as MHC1, charges h after the reset} 3290 208 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 640 0 0 {name=MHN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 610 0 1 {name=l951 lab=hb}
 C {lab_pin.sym} 3180 640 0 0 {name=l952 lab=h}
@@ -412,3 +402,13 @@ C {sg13g2_pr/cap_cmim.sym} 1400 80 0 0 {name=CPF w=4u l=4u m=1 model=cap_cmim sp
 C {lab_pin.sym} 1400 50 0 1 {name=l981 lab=n1}
 C {lab_pin.sym} 1400 110 0 1 {name=l982 lab=out2}
 T {24 fF from n1: positive feedback on edges only, so the DC transfer stays single-valued} 1490 68 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 360 0 0 {name=MHD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 330 0 1 {name=l991 lab=h}
+C {lab_pin.sym} 3180 360 0 0 {name=l992 lab=rst}
+C {lab_pin.sym} 3220 390 0 1 {name=l993 lab=vss}
+C {lab_pin.sym} 3220 360 0 1 {name=l994 lab=vss}
+T {empties h during the reset} 3290 348 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 500 0 0 {name=CH w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3200 470 0 1 {name=l995 lab=h}
+C {lab_pin.sym} 3200 530 0 1 {name=l996 lab=vss}
+T {470 to 960 ns from empty to the MHN threshold over the corners, rate cap under 2.5 MHz} 3290 488 0 0 0.18 0.18 {}
