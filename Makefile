@@ -11,7 +11,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean
+.PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean \
+        runs crossings drop-hot startup-offset overrange
 
 # Whole circuit at typical
 all: netlists cosim
@@ -47,6 +48,36 @@ pictures: layout
 # Operating-point guesses for the DC and AC benches, committed in benches/
 nodesets: netlists
 	tclsh scripts/nodesets.tcl
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/runs.rst
+# ----------------------------------------------------------------------------
+
+CROSSINGS := ss_m40C_3v6,ss_125C_2v7,ff_m40C_3v6,ff_125C_2v7,ss_m40C_2v7_bcs,ff_125C_3v6_wcs
+RUNS      := build/runs
+
+runs: crossings drop-hot startup-offset overrange
+
+# Each block's shortest bench at the crossings of the ranges
+crossings: netlists cosim layout
+	signoff sim runs/crossings_core.toml core_tc --corner $(CROSSINGS) --out $(RUNS)/crossings_core
+	signoff sim runs/crossings_ota.toml ota_margin --corner $(CROSSINGS) --out $(RUNS)/crossings_ota
+	signoff sim runs/crossings_startup.toml startup_block --corner $(CROSSINGS) --out $(RUNS)/crossings_startup
+	signoff sim runs/crossings_mirror.toml drop --corner $(CROSSINGS) --out $(RUNS)/crossings_mirror
+	signoff sim runs/crossings_integrator.toml count --samples 0 --corner $(CROSSINGS) --out $(RUNS)/crossings_integrator
+
+# Mirror drop where the sense device is weakest: fast, hot, 2.7 V
+drop-hot: netlists layout
+	signoff sim signoff/ensor_mirror.toml drop --corner ff_125C_3v6 --at vdd=2.7 --out $(RUNS)/drop_hot
+
+# Start-up with 3 mV forced on the OTA's va input, both signs
+startup-offset: netlists layout
+	signoff sim signoff/ensor_startup.toml startup_block --at offset=0.003,-0.003 --out $(RUNS)/startup_offset
+
+# Sensed current above full scale, and a 1 kohm short on vdds
+overrange: netlists cosim layout
+	signoff sim signoff/ensor.toml count --samples 0 --at sink=0.2m,0.4m,0.7m --out $(RUNS)/overrange
+	signoff sim signoff/ensor.toml leak --at leak=1k --out $(RUNS)/short
 
 units:
 	tclsh tests/all.tcl

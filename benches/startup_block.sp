@@ -22,7 +22,11 @@ rvdds    supply  vdds  1
 * ----------------------------------------------------------------------------
 
 xcore     vdds 0 vgp va vb vref vbn  ensor_core
-xota      vdds 0 va vb vgp vbn       ensor_ota
+xota      vdds 0 va_ota vb vgp vbn   ensor_ota
+
+* A forced offset on the OTA's va input, 0 V unless a run sets it
+.param offset = 0
+voffset   va_ota va  {offset}
 xstartup  vdds 0 vb vbn              ensor_startup
 
 cvref   vref  0  1p

@@ -58,8 +58,8 @@ started from such a point ran parallel to the true curve but offset from it.
 The fallback transient had stopped before the 5.8 pF output capacitor and
 the Miller capacitor had settled. Three changes made the solutions
 repeatable: ``itl1=500`` for more Newton iterations, a fallback transient of
-200 us (``optran``), and starting guesses for the main nodes in
-``benches/ensor_dc.spice``. The tc bench now sweeps outward from 27 C from a
+200 us (``optran``), and starting guesses for the main nodes (now
+``benches/nodesets_*.spice``, see 5.3). The tc bench now sweeps outward from 27 C from a
 Newton solution, which matches separate operating points.
 
 2.3 Slow start-up and a false state
@@ -78,6 +78,43 @@ output sink was tripled to 3 uA. A shorter Miller capacitor (1.35 pF) was
 tried for speed and gave 28 degrees of margin at ff, so the 2.9 pF
 capacitor stays. Start-up is now 14 to 22 us and still misses 20 us at some
 corners.
+
+2.4 Start-up stalled when hot
+-----------------------------
+
+At ss, 125 C and 2.7 V every start-up sample took 30 to 33 us, and the output
+stayed near 0 V for about 10 us after the ramp. The waveforms showed the
+cause. When hot the replica QR passes the MS3 current once ``vb`` reaches
+about 0.4 V, a level that the start-up's own injection into ``vb`` sets, so
+``det`` settles near 1.15 V instead of rising to the rail. ``vbn`` follows
+``det`` through MKN and sat 0.22 V below its final value, so every
+vbn-biased current (the OTA tail, its output sink and the core's cascode
+bias) ran at about a tenth of its value. The OTA then slewed ``vgp`` down at
+about 40 mV/us for 11 us. A kicker pulling ``vgp`` down from ``det``, a
+second detector and a stronger follower into ``vbn`` were tried; each made
+the loop oscillate at -40 C or latch with the bias pumped high. The fix
+copies the injection current itself into ``vbn``: MKB now draws it through
+the PMOS diode MKD, and MKV mirrors it 1:1 into the vbn diode. The bias
+follows the injection and dies with it, so the release stays smooth.
+
+2.5 Output time constant
+------------------------
+
+After the core had settled, the output still needed 4.6 times R3 times the
+vref capacitance (about 2 us when slow) to come within 1%, about 9 us. The
+R3 leg now carries twice the leg current through two R3 strings in
+parallel, which halves that time. The supply current rises by 2.5 uA. With
+both changes the start-up takes 11 to 18.4 us over ten samples at each
+corner and temperature on the schematic.
+
+2.6 Floating kick node
+----------------------
+
+Once the start-up releases, MKB is off and its diode load MKD carries no
+current, so ``kick`` has no defined DC level. DC sweeps of the core then
+lost convergence at ss and ff and the transient fallback landed on wrong
+solutions. Every simulation now runs with ``rshunt=1e12``, a 1 Tohm shunt on
+every node, which moves vref by about 25 uV.
 
 3 Sensing mirror
 ================
@@ -152,8 +189,8 @@ point is stable. Two inverters with a capacitor back to the timer made it
 unstable, but a transient started exactly on the Newton solution still sat
 there for 60 us. A Schmitt trigger on the timer stopped Newton from
 converging at all and made the supply-ramp run at tt stop with "timestep
-too small", so it was taken out again. Both items are open and listed in
-``signoff/pending``.
+too small", so it was taken out again. Both items led to the
+redesign of 4.6 and 4.9.
 
 4.5 Pulse held high in lockout
 ------------------------------
@@ -162,6 +199,51 @@ The lockout forced the reset on, so ``pulse`` stayed high after one edge
 while vdds was shorted, and the counter could read a count of one. The
 output stage is now a NAND of the reset and the lockout, so ``pulse`` is
 low and stays low in lockout.
+
+4.6 Reset loop without a resting point
+-------------------------------------
+
+The latch and the one-shot timer formed a negative feedback loop through
+``tm``, which held the DC point with the comparator low and the switch
+partly on. A 10 fA kick there decayed within 20 ns, so the point was stable.
+The latch and the DC-coupled timer are gone. The comparator now pulls ``s``
+to the logic rail while it is high, a 2 uA sink stretches ``s`` by a few ns
+for the shortest reset, and two inverters drive the switch. At DC the only
+loop left runs from ``iin`` through every gate to the switch, so its DC
+point has every gate at mid-rail with ``iin`` at the threshold. The loop
+gain there is many orders of magnitude above one with the integrator as
+its dominant pole and five more poles, and the 24 fF from ``n1`` back to
+``out2`` adds positive feedback on every edge. A transient started on the
+Newton solution fires within 7 to 40 ns at the three corners.
+
+4.7 DC hysteresis folded the solution
+-------------------------------------
+
+The first version of the new loop kept the comparator's 1 uA hysteresis
+current. Its DC transfer was then S-shaped, the whole-circuit solution had
+folds in supply and temperature, and DC sweeps lost Newton convergence at
+ss, -40 C within 10 mV of the corner supply. The positive feedback now
+comes through the 24 fF MIM CPF only, so the DC transfer is single-valued.
+
+4.8 Hold-off node above the gate rating
+---------------------------------------
+
+A hold-off that coupled the falling reset edge into ``h`` through a MIM
+also coupled the rising edge, and ``h`` peaked at 4.16 V at ff and 3.6 V
+against the 3.3 V rating of MHN's gate. The hold-off is now a ramp: MHD
+empties CH while the reset is on, and 0.25 uA charges it afterwards, so
+``h`` never leaves 0 V to vlg. CH of 14 um by 14 um gives 470 to 960 ns over
+the corners, which caps the rate at 1.0 to 1.7 MHz.
+
+4.9 Comparator delay
+--------------------
+
+The comparator took about 27 ns from the crossing to the reset, because
+its first stage slews its output from near 0 V with a small differential
+current. Doubling the tail to 8 uA and the pair to 8 um, and lifting
+``out2`` through MPU once the reset is full, bring the dead time to 23 ns at
+ss, 30 ns at tt and 36 ns at ff on the integrator alone at 1.6 uA. It still
+exceeds the 25 ns budget at tt and ff, and the count row carries it.
 
 5 Benches
 =========
@@ -184,8 +266,61 @@ of each flag into a vector with ``length()`` before echoing it.
 5.3 Whole circuit with no operating point
 -----------------------------------------
 
-Operating points of the whole circuit failed even with the 200 us fallback,
-because the integrator's reset loop is a relaxation oscillator. The DC and
-AC benches (tc, spread, line, psrr, ota_loop) therefore hold the mirror
-output at 0.3 V with a bench source in place of the integrator, which
-loads ``vref`` with one gate only.
+Operating points of the whole circuit first failed even with the 200 us
+fallback, and the DC and AC benches held the mirror output at 0.3 V with a
+bench source in place of the integrator. With the reset loop of 4.6 the
+whole circuit has a DC point, but its loop gain is so high that Newton
+iteration finds it only from guesses within tens of mV of every node. The
+guesses are generated by ``make nodesets`` from Newton solutions at each
+corner and committed in ``benches/nodesets_*.spice``. They hold for the
+extracted blocks and for mismatch samples, but must be regenerated after a
+change that moves a node by more than a few tens of mV.
+
+5.4 DC sweeps and the line bench
+--------------------------------
+
+ngspice's DC sweep of the supply lost the solution within 10 to 20 mV when
+cold, and guesses moved with ``alterparam`` after each step failed with the
+extracted blocks. The line bench now solves ten operating points from 2.7
+to 3.6 V, each from guesses that ``make nodesets`` took from a solution at
+that supply, found by 20 mV steps from the corner supply.
+
+5.5 Self-heating back in extracted netlists
+-------------------------------------------
+
+Magic's extraction writes each npn13G2 with ``nx`` alone, so the extracted
+core and start-up had self-heating on, and Newton iteration failed at ff
+from guesses that converge on the schematic. Every deck now sets
+``alterparam npn13g2 selft=0`` and resets before its first analysis.
+
+6 Layout
+========
+
+6.1 Magic scripts
+-----------------
+
+Magic's ``box values`` reads plain numbers in lambda, so a first mirror GDS
+came out 200 times too large; every position now carries a um suffix on
+the 5 nm grid. Magic also exits 0 after a script error, so ``make layout``
+removes the GDS first and fails when none is written.
+
+6.2 Kit rules met on the way
+----------------------------
+
+Magic writes rppd without EXTBlock. A MASKHINTS_EXTBLOCK property adds it,
+with ``units internal`` around the property, because it takes the current
+units. The generators left thick-oxide slivers between short fingers and
+the n-well rings (TGO.e, TGO.f), which a thick-oxide mask hint over each
+ring removes. Via stacks onto the rings needed a metal2 pad (M2.d), the
+mirror's input pair needed a substrate tap row between its rows (LU.b), and
+the rppd generator's head pads broke M2.d in the OTA, so its resistor ends
+carry their own vias.
+
+6.3 Floating gates in the sense array
+-------------------------------------
+
+The mirror's row gate line was first drawn at the device pitch, not the
+array pitch, so three units at one column had floating gates and LVS
+counted 16 PMOS against 13. The gate line is now drawn from the array
+positions.
+

@@ -12,9 +12,14 @@ ENSOR Design Review
 The plan was read against the specification and its locked limits before any
 circuit was designed. Each finding below was shown with a worked case, and
 the plan was changed where the case held. Findings 1 to 14 come from the
-first reading and findings 15 to 17 from a second one. A finding is covered
-when the row, bench or run named in the last column exists and runs in CI or
-as a recorded make target. "Not yet" means that nothing covers it so far,
+first reading and findings 15 to 17 from a second one. Findings 18 to 22
+come from a reading of the first whole circuit on transistors. Findings 23
+to 28 come from one reviewer who read the specification, the plan and the
+new reset loop of the integrator (its description and netlist, with block
+runs of the integrator alone), after that loop had been drawn in the
+schematic and before it landed. A finding is covered when the row, bench or
+run named in the last column exists and runs in CI or as a recorded make
+target (``doc/runs.rst``). "Not yet" means that nothing covers it so far,
 and the item then stands in ``signoff/pending``.
 
 2 Findings
@@ -41,9 +46,10 @@ fix and its cover.
      - Level-sensitive reset while the comparator is high, a one-shot for
        the shortest reset, a hold-off, every transient from a supply ramp,
        and no pulse fails the bench.
-     - Row ``dcstart``, pending: Newton iteration finds no DC point of the
-       whole circuit yet. ``reg_loop`` runs at 12 and 80 uA with the
-       integrator node held at mid-ramp.
+     - Row ``dcstart``: a transient from the Newton solution of the whole
+       circuit pulses at every corner (finding 19). ``reg_loop`` runs the
+       mirror alone at 12 and 80 uA with the integrator node held at
+       mid-ramp.
    * - 2
      - At ff, -40 C and 3.6 V a part drawing 0.64 mA pulses at 7.9 MHz and
        the toggle synchroniser then reads 72 counts. A hard short gives 0,
@@ -52,7 +58,8 @@ fix and its cover.
      - A 400 ns hold-off caps the rate at 2.5 MHz, a sticky ``over`` flag,
        and a count of zero never passes.
      - Counter RTL (zero never passes, sticky ``over``), row ``leak``
-       (1.5 kohm on vdds counts no pulse). The sweep to 0.7 mA: not yet.
+       (1.5 kohm on vdds counts no pulse), ``make overrange`` (sensed
+       current to 0.7 mA and 1 kohm on vdds).
    * - 3
      - At -40 C an absolute threshold on ``va`` releases the start-up with
        the diodes off, and a part with the wrong offset sign settles with
@@ -61,7 +68,8 @@ fix and its cover.
      - Release on a replica of the diode current (about 20 nA), injection
        on the ``vb`` side.
      - Rows ``startup`` and ``startup_final`` over ten mismatch samples at
-       -40 and 125 C. The runs with 3 mV forced on one OTA input: not yet.
+       -40 and 125 C, and ``make startup-offset`` (3 mV of either sign on
+       the OTA's va input, drawn start-up).
    * - 4
      - The kit draws every npn13G2 instance's area with a 10% sigma, so a
        single Q1 gives 14 mV of vref sigma against a 9 mV limit.
@@ -91,16 +99,16 @@ fix and its cover.
      - major
      - Systematic offset below 0.2 mV, input pair drawn for a sigma below
        0.5 mV, chopping as the fallback.
-     - Offset sigma 0.37 mV over 30 samples in a block run. The count over
-       mismatch at the quiescent end: not yet, listed as
-       ``count_mismatch``.
+     - Offset sigma 0.37 mV over 30 samples in a block run, and the count
+       row over ten mismatch samples at every corner, with its quiescent
+       point. The crossing at ff, -40 C, 3.6 V: ``make crossings``.
    * - 8
      - The sense device is weakest hot at low supply, where it drops 0.35 V
        at 80 uA if sized at the sign-off corners.
      - major
      - Sized at ff, 125 C and 2.7 V.
-     - Row ``drop``. A block run at ff, 125 C and 2.7 V gave 0.158 V; it
-       is not yet a recorded make target.
+     - Row ``drop``, and ``make drop-hot`` (drawn mirror at ff, 125 C and
+       2.7 V).
    * - 9
      - A sense gate at vss and logic that swings the full supply see 3.6 V
        gate-source against a 3.3 V rating.
@@ -110,7 +118,7 @@ fix and its cover.
      - Sense gate biased near 1 V, integrator logic on a rail one PMOS
        drop below vdda. The lockout PMOS sees the full supply on its gate
        only when vdds is shorted, the fault it detects. The device-rating
-       run at ff and 3.6 V: not yet.
+       run at ff and 3.6 V: not yet, listed as ``ratings``.
    * - 10
      - Comparator kickback steps vref by about 17 mV on a 1 pF load.
      - major
@@ -127,7 +135,7 @@ fix and its cover.
      - minor
      - Windows of 2^(11 + win_sel) cycles.
      - Counter RTL; row ``counts_10ua``. The counter bench case at 20 MHz:
-       not yet.
+       not yet, part of the counter bench that is not built.
    * - 13
      - The quiescent current alone exceeds 10 uA, so counts at 10 uA can't
        be set directly.
@@ -139,7 +147,9 @@ fix and its cover.
      - minor
      - The hold-off sets the rule, so toggles are 1.6 clock periods apart
        at 4 MHz or more.
-     - Not yet (counter bench case at the hold-off rate).
+     - Not yet (counter bench case at the hold-off rate, part of the
+       counter bench that is not built). The hold-off now caps the rate at
+       1.0 to 1.7 MHz, so toggles are 2.3 clock periods apart or more.
    * - 15
      - A mismatch sample at -40 C that starts in the wrong state settles
        near 0.25 V soon after the ramp, so the settling time alone passes
@@ -156,7 +166,7 @@ fix and its cover.
      - Input pair and loads drawn for 0.37 mV of sigma, which is still
        2.6% of reading at 12 uA. Chopping and alternating MIMs are not
        built.
-     - Not yet, listed as ``count_mismatch``.
+     - Row ``count`` over ten mismatch samples at every corner.
    * - 17
      - A leak of 1 to 2 kohm on vdds starves ``vbn``, stretches the
        hold-off and lets the rate fall through the healthy quiescent rate,
@@ -165,3 +175,85 @@ fix and its cover.
      - A PMOS from vdda with its gate on vdds holds the integrator in reset
        once vdds is about 0.8 V low, so such a part counts zero.
      - Row ``leak``.
+   * - 18
+     - Every start-up sample at ss, 125 C and 2.7 V takes 30 to 32.6 us; the
+       output stays near 0 V until 12 us after the ramp.
+     - serious
+     - The release at about 0.4 V on vb left vbn 0.22 V low and the OTA
+       slewing at 40 mV/us. The injection current is now copied into vbn,
+       and the R3 leg carries twice the current to halve the output time
+       constant (design notes 2.4 and 2.5).
+     - Row ``startup`` at every corner and sample, and the drawn start-up's
+       own rows in ``signoff/ensor_startup.toml``.
+   * - 19
+     - The integrator's reset loop rests at DC with the switch partly on,
+       and a transient started there stays.
+     - serious
+     - Latch and DC-coupled timer removed; the DC point has every gate at
+       mid-rail and is left within tens of ns (design notes 4.6 and 4.7).
+     - Row ``dcstart``.
+   * - 20
+     - tc, spread, line, psrr and ota_loop hold the integrator's input with
+       a source, and line, psrr and ota_loop took the transient fallback.
+     - major
+     - These benches run ``spice/ensor.spice`` whole from Newton solutions
+       with generated guesses; ota_loop breaks the loop where
+       ``ensor_open`` leaves it open (design notes 5.3 and 5.4).
+     - The benches themselves.
+   * - 21
+     - The count gain is not centred (-3.2, -13.7 and +7.0% in the function
+       run), and the count row runs no mismatch.
+     - major
+     - The locked count row runs ten samples at every corner. With the new
+       comparator the nominal errors are about -11% at ss (full scale) and
+       +10% at ff (quiescent end), centred within 0.5% of each other.
+     - Row ``count`` (10 samples).
+   * - 22
+     - Comparator delay plus reset is 36 ns at ss against 25 ns.
+     - minor
+     - Faster comparator and early release of its output (design note
+       4.9): 23 ns at ss, still about 30 and 36 ns at tt and ff.
+     - Row ``count``; the budget itself is listed as ``dead_time``.
+   * - 23
+     - The integrator alone has no DC point that Newton finds without close
+       guesses; ngspice then quietly substitutes its transient fallback.
+     - serious
+     - The whole-circuit benches carry generated guesses and were checked
+       free of the fallback; the block benches of the review were not
+       changed.
+     - The DC and AC benches; signoff notes any fallback.
+   * - 24
+     - The hold-off node h, driven through a MIM from the reset, peaks at
+       4.16 V at ff and 3.6 V against the 3.3 V gate rating.
+     - major
+     - Hold-off made a ramp from 0 V, so h stays within 0 V to vlg (design
+       note 4.8).
+     - Block runs of the integrator, recorded in ``doc/runs.rst``; the
+       device-rating run is not yet built.
+   * - 25
+     - The hold-off varies from 247 to 649 ns over the corners, and the
+       rate cap at ff is 3.1 MHz.
+     - minor
+     - The ramp hold-off gives 470 to 960 ns, a rate cap of 1.0 to 1.7 MHz,
+       below the 1.12 us full-scale period at ss.
+     - Block runs, recorded in ``doc/runs.rst``; ``make overrange``.
+   * - 26
+     - Above the cap the rate falls slightly with current at ss (6.6%),
+       because the reset lengthens with current.
+     - minor
+     - None yet. The plateau stays well above the full-scale rate, so a
+       pass against lim_hi is not reversed.
+     - ``make overrange``.
+   * - 27
+     - One extra pulse appears when the lockout releases, because lkb rises
+       before rst falls.
+     - minor
+     - None yet; it falls before any count window.
+     - Not yet.
+   * - 28
+     - MPL sees 3.6 V gate to source when vdds is shorted and 3.5 V gate to
+       drain at ff; M1 sees 3.6 V gate to bulk after each reset.
+     - minor
+     - To be listed by the device-rating run with its reason.
+     - Not yet, listed as ``ratings``.
+
