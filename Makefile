@@ -12,7 +12,7 @@ DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean \
-        runs crossings drop-hot startup-offset overrange
+        runs crossings drop-hot startup-offset overrange ratings
 
 # Whole circuit at typical
 all: netlists cosim
@@ -56,7 +56,7 @@ nodesets: netlists
 CROSSINGS := ss_m40C_3v6,ss_125C_2v7,ff_m40C_3v6,ff_125C_2v7,ss_m40C_2v7_bcs,ff_125C_3v6_wcs
 RUNS      := build/runs
 
-runs: crossings drop-hot startup-offset overrange
+runs: crossings drop-hot startup-offset overrange ratings
 
 # Each block's shortest bench at the crossings of the ranges
 crossings: netlists cosim layout
@@ -78,6 +78,14 @@ startup-offset: netlists layout
 overrange: netlists cosim layout
 	signoff sim signoff/ensor.toml count --samples 0 --at sink=0.2m,0.4m,0.7m --out $(RUNS)/overrange
 	signoff sim signoff/ensor.toml leak --at leak=1k --out $(RUNS)/short
+
+# Terminal voltages of every hv MOS at ff and 3.6 V, on the schematics. The
+# node list is written first from the same netlists that the run simulates.
+ratings: build/ratings/saves.spice
+	signoff sim $(CONFIG) ratings --schematic --corner ff_125C_3v6 -j 2 --out $(RUNS)/ratings
+
+build/ratings/saves.spice: $(NETLISTS) spice/ensor.spice benches/ratings.sp scripts/ratings.tcl
+	tclsh scripts/ratings.tcl saves $@
 
 units:
 	tclsh tests/all.tcl
