@@ -9,10 +9,11 @@ CORNER  := tt_27C_3v3
 CELLS   := ensor_core ensor_ota ensor_startup ensor_mirror ensor_integrator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
+CROSSING_BLOCKS := core ota startup mirror integrator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean \
-        runs crossings drop-hot startup-offset overrange ratings
+        runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings
 
 # Whole circuit at typical
 all: netlists cosim
@@ -58,12 +59,23 @@ RUNS      := build/runs
 
 runs: crossings drop-hot startup-offset overrange ratings
 
-# Each block's shortest bench at the crossings of the ranges
-crossings: netlists cosim layout
+# Each block's shortest bench at the crossings of the ranges, one target a
+# block, so that make -k runs every block past a failing one
+crossings: $(CROSSING_BLOCKS:%=crossings-%)
+
+crossings-core: netlists layout
 	signoff sim runs/crossings_core.toml core_tc --corner $(CROSSINGS) --out $(RUNS)/crossings_core
+
+crossings-ota: netlists layout
 	signoff sim runs/crossings_ota.toml ota_margin --corner $(CROSSINGS) --out $(RUNS)/crossings_ota
+
+crossings-startup: netlists layout
 	signoff sim runs/crossings_startup.toml startup_block --corner $(CROSSINGS) --out $(RUNS)/crossings_startup
+
+crossings-mirror: netlists layout
 	signoff sim runs/crossings_mirror.toml drop --corner $(CROSSINGS) --out $(RUNS)/crossings_mirror
+
+crossings-integrator: netlists cosim layout
 	signoff sim runs/crossings_integrator.toml count --samples 0 --corner $(CROSSINGS) --out $(RUNS)/crossings_integrator
 
 # Mirror drop where the sense device is weakest: fast, hot, 2.7 V

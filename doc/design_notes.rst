@@ -116,6 +116,52 @@ lost convergence at ss and ff and the transient fallback landed on wrong
 solutions. Every simulation now runs with ``rshunt=1e12``, a 1 Tohm shunt on
 every node, which moves vref by about 25 uV.
 
+2.7 Start-up limit cycle at ff when cold
+----------------------------------------
+
+The crossing run at ff transistors with wcs passives, -40 C and 3.6 V
+(``make crossings``) ended in a limit cycle with the output between 0.49
+and 0.65 V at about 550 kHz, and runs of the drawn start-up at ff, -40 C and
+3.6 V with typ passives did the same. The operating point itself is found by
+Newton iteration and a transient started there stays, and without the
+start-up the core and OTA recover from a 2 uA, 0.5 us pull on ``vgp``
+within 5 us. With the start-up the same pull starts the limit cycle. The
+cause is the release threshold. The MS3 current that the replica QR must
+beat comes from MS1 and MS2 and follows the supply and the process, from
+16 nA at ss, -40 C and 2.7 V to 92 nA at ff, -40 C and 3.6 V, while a Q1
+unit carries only 92 to 111 nA at ff, -40 C. Every dip of ``vb`` after the
+release then turns the injection on again. The attempts below were run on
+the extracted start-up in the block bench and none is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - MS3 four times longer (l = 80 um)
+     - limit cycle gone; start-up 25.2 us at ss, 125 C, 2.7 V and 23.6 us
+       at ss, -40 C, because ``det`` rises later in the ramp
+   * - Hysteresis (an inverter on ``det`` switching three more replica
+       units in after the release)
+     - ff, -40 C with typ passives recovers; with wcs passives ``det``
+       never releases, and ss, 125 C takes 19.7 us
+   * - MS3 at l = 80 um plus a PMOS on ``vgp`` at 1/64 of a leg, so that
+       the threshold follows the leg current
+     - limit cycle gone; 22.1 us at ss, 125 C
+   * - Two replica units
+     - recovers at ff, -40 C with typ passives; with wcs passives it starts
+       in 15.6 us but recovers slowly from the pull; 19.4 us at ss, 125 C
+       without mismatch, against 18.5 us now and 18.8 us for the worst
+       sample
+   * - Two replica units with the hysteresis
+     - recovers at every cold ff case tried; 21.1 us at ss, 125 C
+
+A threshold that tracks the core's own state without slowing the release
+when hot needs a reference current that does not follow the supply, which
+the start-up does not have. The case stays open and is listed in
+``signoff/pending``.
+
 3 Sensing mirror
 ================
 
@@ -150,6 +196,17 @@ it now carries about 1 uA where 0.26 uA would do, and the drop at ss rose
 from 0.14 to 0.19 V. Putting it back to 0.26 uA gave 0.14 V again, but one
 start-up sample at tt and -40 C then stopped with "timestep too small" on
 a Q1 unit, so the 1 uA source stays until that run is understood.
+
+3.4 Drop at ss, hot, low supply
+-------------------------------
+
+Finding 8 put the weakest sense device at ff, 125 C and 2.7 V, where the
+drawn mirror drops 0.198 V (``make drop-hot``). The crossing run found ss,
+125 C and 2.7 V weaker still, at 0.281 V against 0.25 V. A lower sense-gate
+bias or wider units would lower it, but the quiescent drop falls with it,
+and the regulation offset then takes a larger share of the reading at the
+quiescent end, where the count row has less than 0.2% left at ff. The case
+is listed in ``signoff/pending``.
 
 4 Integrator
 ============
@@ -212,7 +269,7 @@ for the shortest reset, and two inverters drive the switch. At DC the only
 loop left runs from ``iin`` through every gate to the switch, so its DC
 point has every gate at mid-rail with ``iin`` at the threshold. The loop
 gain there is many orders of magnitude above one with the integrator as
-its dominant pole and five more poles, and the 24 fF from ``n1`` back to
+its dominant pole and five more poles, and the MIM CPF from ``n1`` back to
 ``out2`` adds positive feedback on every edge. A transient started on the
 Newton solution fires within 7 to 40 ns at the three corners.
 
@@ -223,7 +280,7 @@ The first version of the new loop kept the comparator's 1 uA hysteresis
 current. Its DC transfer was then S-shaped, the whole-circuit solution had
 folds in supply and temperature, and DC sweeps lost Newton convergence at
 ss, -40 C within 10 mV of the corner supply. The positive feedback now
-comes through the 24 fF MIM CPF only, so the DC transfer is single-valued.
+comes through the MIM CPF only, so the DC transfer is single-valued.
 
 4.8 Hold-off node above the gate rating
 ---------------------------------------
@@ -242,8 +299,22 @@ The comparator took about 27 ns from the crossing to the reset, because
 its first stage slews its output from near 0 V with a small differential
 current. Doubling the tail to 8 uA and the pair to 8 um, and lifting
 ``out2`` through MPU once the reset is full, bring the dead time to 23 ns at
-ss, 30 ns at tt and 36 ns at ff on the integrator alone at 1.6 uA. It still
-exceeds the 25 ns budget at tt and ff, and the count row carries it.
+ss, 30 ns at tt and 36 ns at ff on the integrator alone at 1.6 uA, with
+CPF at 24 fF. Note 4.10 gives the figures with the present CPF. The dead
+time exceeds the 25 ns budget, and the count row carries it.
+
+4.10 Feedback capacitor too small for the extracted blocks
+---------------------------------------------------------
+
+With CPF at 24 fF the whole circuit with the extracted core, OTA, start-up
+and mirror gave no pulse from the Newton solution at tt and ff (row
+``dcstart``), although the integrator alone left its DC point within
+40 ns. The cause was not traced further. At 96 fF (8 um by
+8 um) it gives 6, 6 and 8 pulses at tt, ss and ff. The larger capacitor
+loads ``n1`` and lengthens the dead time to 30 ns at ss, 35 ns at tt and
+41 ns at ff on the integrator alone at 1.6 uA with typ passives. It also
+pushes ``out2`` to -0.72 V for about 0.6 ns at each reset, which the
+device-rating run shows (``make ratings``).
 
 5 Benches
 =========
