@@ -59,7 +59,9 @@ fix and its cover.
        and a count of zero never passes.
      - Counter RTL (zero never passes, sticky ``over``), row ``leak``
        (1.5 kohm on vdds counts no pulse), ``make overrange`` (sensed
-       current to 0.7 mA and 1 kohm on vdds).
+       current to 0.7 mA and 1 kohm on vdds). At ss the rate falls through
+       the quiescent rate between 0.22 and 0.24 mA, listed as
+       ``overrange_band``.
    * - 3
      - At -40 C an absolute threshold on ``va`` releases the start-up with
        the diodes off, and a part with the wrong offset sign settles with
@@ -108,7 +110,8 @@ fix and its cover.
      - major
      - Sized at ff, 125 C and 2.7 V.
      - Row ``drop``, and ``make drop-hot`` (drawn mirror at ff, 125 C and
-       2.7 V).
+       2.7 V, 0.198 V). ``make crossings-mirror`` found ss, 125 C and 2.7 V
+       weaker (0.281 V), listed as ``crossing_drop_ss_hot``.
    * - 9
      - A sense gate at vss and logic that swings the full supply see 3.6 V
        gate-source against a 3.3 V rating.
@@ -117,8 +120,9 @@ fix and its cover.
        rest listed.
      - Sense gate biased near 1 V, integrator logic on a rail one PMOS
        drop below vdda. The lockout PMOS sees the full supply on its gate
-       only when vdds is shorted, the fault it detects. The device-rating
-       run at ff and 3.6 V: not yet, listed as ``ratings``.
+       only when vdds is shorted, the fault it detects. ``make ratings``
+       at ff and 3.6 V lists 14 devices above 3.3 V (``doc/runs.rst``),
+       listed as ``ratings``.
    * - 10
      - Comparator kickback steps vref by about 17 mV on a 1 pF load.
      - major
@@ -204,15 +208,16 @@ fix and its cover.
      - The count gain is not centred (-3.2, -13.7 and +7.0% in the function
        run), and the count row runs no mismatch.
      - major
-     - The locked count row runs ten samples at every corner. With the new
-       comparator the nominal errors are about -11% at ss (full scale) and
-       +10% at ff (quiescent end), centred within 0.5% of each other.
+     - The locked count row runs ten samples at every corner. The worst
+       samples are -14.6% at ss (full scale) and +14.9% at ff (quiescent
+       end), centred within 0.2% of each other.
      - Row ``count`` (10 samples).
    * - 22
      - Comparator delay plus reset is 36 ns at ss against 25 ns.
      - minor
      - Faster comparator and early release of its output (design note
-       4.9): 23 ns at ss, still about 30 and 36 ns at tt and ff.
+       4.9). With the 96 fF feedback MIM (design note 4.10) it is 30, 35
+       and 41 ns at ss, tt and ff, over budget.
      - Row ``count``; the budget itself is listed as ``dead_time``.
    * - 23
      - The integrator alone has no DC point that Newton finds without close
@@ -228,32 +233,33 @@ fix and its cover.
      - major
      - Hold-off made a ramp from 0 V, so h stays within 0 V to vlg (design
        note 4.8).
-     - Block runs of the integrator, recorded in ``doc/runs.rst``; the
-       device-rating run is not yet built.
+     - ``make ratings`` (MHN gate-source at most 3.13 V at ff and 3.6 V); block runs
+       of the integrator, ``make integrator-rate``.
    * - 25
      - The hold-off varies from 247 to 649 ns over the corners, and the
        rate cap at ff is 3.1 MHz.
      - minor
      - The ramp hold-off gives 470 to 960 ns, a rate cap of 1.0 to 1.7 MHz,
        below the 1.12 us full-scale period at ss.
-     - Block runs, recorded in ``doc/runs.rst``; ``make overrange``.
+     - ``make integrator-rate`` and ``make overrange``.
    * - 26
      - Above the cap the rate falls slightly with current at ss (6.6%),
        because the reset lengthens with current.
      - minor
      - None yet. The plateau stays well above the full-scale rate, so a
        pass against lim_hi is not reversed.
-     - ``make overrange``.
+     - ``make overrange``; listed as ``overrange_droop``.
    * - 27
      - One extra pulse appears when the lockout releases, because lkb rises
        before rst falls.
      - minor
      - None yet; it falls before any count window.
-     - Not yet.
+     - Not yet, listed as ``lockout_pulse``.
    * - 28
      - MPL sees 3.6 V gate to source when vdds is shorted and 3.5 V gate to
        drain at ff; M1 sees 3.6 V gate to bulk after each reset.
      - minor
-     - To be listed by the device-rating run with its reason.
-     - Not yet, listed as ``ratings``.
+     - Listed by the device-rating run with its reason.
+     - ``make ratings``: MPL at 3.53 V gate-drain and 3.56 V drain-source
+       at DC, M1 3.61 V gate-bulk; listed as ``ratings``.
 

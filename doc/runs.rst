@@ -1,0 +1,227 @@
+.. ============================================================================
+.. runs.rst  Recorded runs outside CI
+.. ============================================================================
+
+===================
+ENSOR Recorded Runs
+===================
+
+1 Runs
+======
+
+The runs below are too long or too wide for CI, or record a design-review
+case once. Each is a make target, and its figures go here with the date,
+the commit and the netlists it simulated. Failures stay in the tables, and
+every case still open stands in ``signoff/pending``. Drawn blocks are
+simulated from their extracted netlists unless a table says otherwise, and
+the integrator is always its schematic.
+
+Every run of sections 2 to 6 was made on 2026-12-23 from commit 54471df,
+whose circuits are those of commit d5fb19f. The count runs of section 7
+were made the same day with the circuits of commit d5fb19f.
+
+2 Crossings
+===========
+
+``make crossings`` runs each block's shortest bench at the crossings of the
+specification's ranges. The corners are in ``runs/corners.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Bench (limit)
+     - ss, -40 C, 3.6 V
+     - ss, 125 C, 2.7 V
+     - ff, -40 C, 3.6 V
+     - ff, 125 C, 2.7 V
+     - ss, -40 C, 2.7 V, bcs
+     - ff, 125 C, 3.6 V, wcs
+   * - Core tc, ppm/C (60)
+     - 19.1
+     - 18.3
+     - 13.6
+     - 14.4
+     - 14.5
+     - 18.6
+   * - OTA phase margin, deg (45)
+     - 72.1
+     - 62.0
+     - 63.5
+     - 56.2
+     - 64.1
+     - 61.8
+   * - Start-up at -40 C, us (20)
+     - 16.5
+     - 16.6
+     - 12.0
+     - 13.2
+     - 14.3
+     - **no settling**
+   * - Start-up at 125 C, us (20)
+     - 16.2
+     - 18.5
+     - 12.0
+     - 13.7
+     - 15.5
+     - 14.8
+   * - Mirror drop at 80 uA, V (0.25)
+     - 0.086
+     - **0.281**
+     - 0.073
+     - 0.198
+     - 0.186
+     - 0.114
+   * - Count error, % (15), no mismatch
+     - -12.1
+     - -12.5
+     - +10.1
+     - +10.4
+     - +10.5
+     - -13.1
+
+The start-up bench runs at both temperature ends at each corner, so the
+last corner also runs ff transistors with wcs passives at -40 C. There the
+output ran a limit cycle between 0.49 and 0.65 V to the end of the run
+(design note 2.7). The drop at ss, 125 C and 2.7 V misses its limit
+(design note 3.4). Both are listed in ``signoff/pending``.
+
+3 Device ratings
+================
+
+``make ratings`` runs the whole circuit on its schematic netlists at ff,
+125 C and 3.6 V through the supply ramp, start-up, quiescent counting and
+a step to 80 uA sensed, and lists every hv MOS whose gate-source,
+gate-drain or drain-source voltage exceeds 3.3 V. Fourteen devices do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 34
+
+   * - Devices
+     - Vgs, V
+     - Vgd, V
+     - Vds, V
+     - When
+   * - Integrator MPU, MC1P, MSC, MC1N, MK[3:0]
+     - up to 3.49
+     - up to 3.60
+     - up to 3.49
+     - for about 0.25 ns at each reset, while CPF pushes ``out2`` to
+       -0.72 V
+   * - Integrator MPL (lockout)
+     - 1.20
+     - 3.53
+     - 3.56
+     - DC, whenever vdds is healthy
+   * - Mirror MK (copy cascode)
+     - 1.75
+     - 3.18
+     - 3.59
+     - while ``iout`` is below 0.27 V
+   * - Mirror MCL
+     - 2.96
+     - 3.42
+     - 1.37
+     - during start-up only
+   * - Start-up MCL, MKN, MS3
+     - 1.11
+     - 3.36
+     - 3.36
+     - DC after the release
+
+The largest gate-source voltage of any device is 3.49 V, and the integrator
+logic peaks at its rail of 3.13 V. The ngspice analysis took 113 s of CPU
+time.
+
+4 Sensed current above full scale
+=================================
+
+``make overrange`` runs the count bench with the sink at 0.2, 0.4 and
+0.7 mA, and a 1 kohm short on vdds. Extra sink values were run with the
+same bench to find where the rate falls. The rate is read from 70 to 80 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Sink
+     - tt, 27 C, 3.3 V
+     - ss, -40 C, 2.7 V
+     - ff, 125 C, 3.6 V
+   * - 0.2 mA
+     - 1.26 MHz
+     - 0.66 MHz
+     - 1.81 MHz
+   * - 0.21 mA
+     - not run
+     - 0.84 MHz
+     - not run
+   * - 0.22 and 0.23 mA
+     - not run
+     - 2 pulses (0.2 MHz)
+     - not run
+   * - 0.24 mA
+     - not run
+     - 1 pulse (0.1 MHz)
+     - not run
+   * - 0.25 to 0.35 mA
+     - 1.26 MHz
+     - no pulse
+     - not run
+   * - 0.4 and 0.7 mA
+     - no pulse
+     - no pulse
+     - no pulse
+   * - 1 kohm on vdds
+     - no pulse (vdds 0.71 V)
+     - no pulse (vdds 0.35 V)
+     - no pulse (vdds 0.87 V)
+
+Above the lockout no pulse reaches the counter, and a count of zero never
+passes. At ss the rate falls through the healthy quiescent rate (0.18 MHz)
+between 0.22 and 0.24 mA before the lockout, so a part in that band can
+read as a good one. The case is listed in ``signoff/pending``.
+
+5 Start-up with a forced offset
+===============================
+
+``make startup-offset`` runs the drawn start-up, core and OTA with 3 mV in
+series with the OTA's ``va`` input, of either sign, at the three sign-off
+corners and both temperature ends. Every one of the 12 runs settles within
+20 us (worst 18.7 us at ss and 125 C with +3 mV), and the final output lies
+within 3.6% of 0.6 V (worst at ff and 125 C with +3 mV). No run stays in
+the false state near 0.25 V.
+
+6 Drop at ff, hot, low supply
+=============================
+
+``make drop-hot`` runs the drawn mirror at ff, 125 C and 2.7 V. It drops
+0.198 V at 80 uA against 0.25 V, with the copy ratio at 0.0200. The
+crossing run of section 2 found ss at 125 C and 2.7 V weaker still.
+
+7 Count over mismatch
+=====================
+
+The count row was run with ``signoff sim`` at ss and ff with its ten
+fixed-seed samples, after the feedback MIM CPF went to 96 fF. Each error is
+the larger of the quiescent point and the 80 uA point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Nominal
+     - Ten samples
+   * - ss, -40 C, 2.7 V
+     - -11.8% (at 80 uA)
+     - -10.8 to -14.6% (sample 10, at 80 uA)
+   * - ff, 125 C, 3.6 V
+     - +9.8% (quiescent)
+     - +6.7 to +14.9% (sample 10, quiescent)
+
+The corner ends alone span about 21.6%, most of it the MIM's +/-10% in the
+bcs and wcs sections. Sample 10 is the worst at both ends, and the gain is
+centred within 0.2% between them, so the row is met with about 0.1 and
+0.4% to spare.
