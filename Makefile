@@ -13,7 +13,8 @@ CROSSING_BLOCKS := core ota startup mirror integrator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean \
-        runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings
+        runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
+        integrator-rate
 
 # Whole circuit at typical
 all: netlists cosim
@@ -57,7 +58,7 @@ nodesets: netlists
 CROSSINGS := ss_m40C_3v6,ss_125C_2v7,ff_m40C_3v6,ff_125C_2v7,ss_m40C_2v7_bcs,ff_125C_3v6_wcs
 RUNS      := build/runs
 
-runs: crossings drop-hot startup-offset overrange ratings
+runs: crossings drop-hot startup-offset overrange ratings integrator-rate
 
 # Each block's shortest bench at the crossings of the ranges, one target a
 # block, so that make -k runs every block past a failing one
@@ -90,6 +91,11 @@ startup-offset: netlists layout
 overrange: netlists cosim layout
 	signoff sim signoff/ensor.toml count --samples 0 --at sink=0.2m,0.4m,0.7m --out $(RUNS)/overrange
 	signoff sim signoff/ensor.toml leak --at leak=1k --out $(RUNS)/short
+
+# Integrator alone at full scale, at the quiescent copy and above the rate cap
+integrator-rate: netlists
+	signoff sim runs/integrator.toml integrator_rate --at copy=1.6e-6,0.24e-6,4e-6 \
+	    --out $(RUNS)/integrator_rate -j 2
 
 # Terminal voltages of every hv MOS at ff and 3.6 V, on the schematics. The
 # node list is written first from the same netlists that the run simulates.

@@ -11,6 +11,9 @@ namespace eval measure {
 
     # Counter window for counts_10ua, win_sel = 0 at the nominal 4 MHz clock
     variable window_s [expr {2048 / 4.0e6}]
+
+    # Steady periods that a rate needs
+    variable min_periods 4
 }
 
 # ----------------------------------------------------------------------------
@@ -369,6 +372,98 @@ proc measure::function {path t0 cycles clock_hz} {
 }
 
 # ----------------------------------------------------------------------------
+# Integrator
+# ----------------------------------------------------------------------------
+# Integrator alone: time, iin, pulse, vth, h, en. The ramp of iin is timed
+# between a quarter and three quarters of its swing, and the ideal period is
+# that swing over the measured slope, so no MIM value enters the dead time.
+# The hold-off runs from each pulse to the rising edge of en. Above the rate
+# cap iin waits at the top for en, and that wait counts as dead time.
+
+proc measure::rate {path level t0} {
+    variable min_periods
+    lassign [read_table $path 6] times iin pulse vth h en
+
+    # Steady pulses
+    set edges {}
+    foreach edge [rising_edges $times $pulse $level] {
+        if {$edge >= $t0} { lappend edges $edge }
+    }
+    set periods [expr {[llength $edges] - 1}]
+    if {$periods < $min_periods} {
+        error "[expr {max($periods, 0)}] periods after $t0 s, at least $min_periods are needed"
+    }
+    set first [lindex $edges 0]
+    set last  [lindex $edges end]
+    set period [expr {($last - $first) / $periods}]
+
+    # Reset level of each period, largest h and en
+    set floors [lrepeat $periods Inf]
+    set hmax -Inf
+    set en_low Inf
+    set en_high -Inf
+    set k 0
+    foreach t $times v $iin vh $h ve $en {
+        if {$t < $first} { continue }
+        if {$t >= $last} { break }
+        while {$t >= [lindex $edges [expr {$k + 1}]]} { incr k }
+        if {$v < [lindex $floors $k]} { lset floors $k $v }
+        set hmax    [expr {max($hmax, $vh)}]
+        set en_low  [expr {min($en_low, $ve)}]
+        set en_high [expr {max($en_high, $ve)}]
+    }
+    set floor [expr {[tcl::mathop::+ {*}$floors] / $periods}]
+    set threshold [average $times $vth $first $last]
+    set swing [expr {$threshold - $floor}]
+    if {$swing <= 0} {
+        error "iin never falls below vth, reset level $floor V"
+    }
+
+    # Ramp slope and hold-off, period by period
+    set low  [expr {$floor + 0.25 * $swing}]
+    set high [expr {$floor + 0.75 * $swing}]
+    set lows  [rising_edges $times $iin $low]
+    set highs [rising_edges $times $iin $high]
+    set enables [rising_edges $times $en [expr {0.5 * ($en_low + $en_high)}]]
+    set ramps {}
+    set holdoffs {}
+    for {set k 0} {$k < $periods} {incr k} {
+        set start [lindex $edges $k]
+        set end   [lindex $edges [expr {$k + 1}]]
+        set t_low  [first_between $lows $start $end]
+        set t_high [first_between $highs $t_low $end]
+        set t_enable [first_between $enables $start $end]
+        if {$t_low eq "" || $t_high eq ""} {
+            error "iin does not ramp through $low to $high V after the pulse at $start s"
+        }
+        if {$t_enable eq ""} {
+            error "no hold-off after the pulse at $start s"
+        }
+        set slope [expr {($high - $low) / ($t_high - $t_low)}]
+        lappend ramps [expr {($threshold - [lindex $floors $k]) / $slope}]
+        lappend holdoffs [expr {$t_enable - $start}]
+    }
+    set ramp    [expr {[tcl::mathop::+ {*}$ramps] / $periods}]
+    set holdoff [expr {[tcl::mathop::+ {*}$holdoffs] / $periods}]
+
+    return [list period_ns [expr {1e9 * $period}] \
+                 dead_ns [expr {1e9 * ($period - $ramp)}] \
+                 holdoff_ns [expr {1e9 * $holdoff}] \
+                 hmax_v $hmax \
+                 rate_mhz [expr {1e-6 / $period}]]
+}
+
+# First of a sorted list of times inside (start, end), or ""
+proc measure::first_between {times start end} {
+    if {$start eq ""} { return "" }
+    foreach t $times {
+        if {$t > $start && $t < $end} { return $t }
+        if {$t >= $end} { break }
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 # tclsh benches/measure.tcl KIND FILE ?ARG ...?, where a relative FILE is
@@ -388,7 +483,7 @@ proc measure::main {argv} {
         }
     }
     switch -- $kind {
-        tc - line - psrr - settle - pm - iq - pulses - count - function {
+        tc - line - psrr - settle - pm - iq - pulses - count - function - rate {
             set figures [$kind {*}$files]
         }
         default {

@@ -256,6 +256,126 @@ test function-not-done {a window that never closes fails} -body {
 } -returnCodes error -match glob -result {*never asserted done}
 
 # ----------------------------------------------------------------------------
+# Integrator
+# ----------------------------------------------------------------------------
+# A sawtooth from 0.1 V at 0.6 V/us, 15 ns of delay past the 0.6 V threshold
+# and a 10 ns reset, so 25 ns of dead time in a period of 858.33 ns. Each
+# column is piecewise linear between the knots below, which the record holds,
+# so the answers are exact. The pulse crosses 0.6 V 0.5 ns into each period
+# and en 400.5 ns in, a hold-off of 400 ns. h climbs at 5 V/us to its peak.
+
+proc write_integrator {path peaks {enable 1}} {
+    set slope  0.6e6
+    set floor  0.1
+    set vth    0.6
+    set delay  15e-9
+    set reset  10e-9
+    set period [expr {$reset + ($vth - $floor) / $slope + $delay}]
+    set top    [expr {$vth + $slope * $delay}]
+
+    set fh [open $path w]
+    puts $fh " time            v(iin)          v(pulse)        v(vth)          v(h)            v(en)"
+    set previous 0.0
+    for {set k 0} {$k < [llength $peaks]} {incr k} {
+        set peak [lindex $peaks $k]
+        set climb [expr {$reset + $peak / 5e6}]
+        set knots(iin)   [list 0 $top $reset $floor $period $top]
+        set knots(pulse) [list 0 0 1e-9 1.2 $reset 1.2 [expr {$reset + 1e-9}] 0 $period 0]
+        set knots(h)     [list 0 $previous $reset 0 $climb $peak $period $peak]
+        if {$enable} {
+            set knots(en) [list 0 2.6 $reset 2.6 [expr {$reset + 2e-9}] 0 \
+                               399.5e-9 0 401.5e-9 2.6 $period 2.6]
+        } else {
+            set knots(en) [list 0 2.6 $period 2.6]
+        }
+
+        set taus {}
+        for {set tau 0.0} {$tau < $period} {set tau [expr {$tau + 20e-9}]} { lappend taus $tau }
+        foreach name {iin pulse h en} {
+            foreach {tau value} $knots($name) {
+                if {$tau < $period} { lappend taus $tau }
+            }
+        }
+        foreach tau [lsort -real -unique $taus] {
+            set row [list [expr {$k * $period + $tau}]]
+            foreach name {iin pulse} {
+                lappend row [measure::interpolate {*}[knot_columns $knots($name)] $tau]
+            }
+            lappend row $vth
+            foreach name {h en} {
+                lappend row [measure::interpolate {*}[knot_columns $knots($name)] $tau]
+            }
+            puts $fh [format " %.15e  %.9e  %.9e  %.9e  %.9e  %.9e" {*}$row]
+        }
+        set previous $peak
+    }
+    close $fh
+    return $period
+}
+
+proc knot_columns {knots} {
+    set xs {}
+    set ys {}
+    foreach {x y} $knots {
+        lappend xs $x
+        lappend ys $y
+    }
+    return [list $xs $ys]
+}
+
+test rate-known {25 ns dead time, 400 ns hold-off, 858.33 ns period} -body {
+    set path [file join $scratch rate.dat]
+    set period [write_integrator $path [lrepeat 8 2.2]]
+    set figures [measure::rate $path 0.6 0]
+    list [near [figure $figures period_ns] [expr {1e9 * $period}] 1e-3] \
+         [near [figure $figures dead_ns] 25 0.01] \
+         [near [figure $figures holdoff_ns] 400 0.01] \
+         [near [figure $figures hmax_v] 2.2 1e-6] \
+         [near [figure $figures rate_mhz] [expr {1e-6 / $period}] 1e-6]
+} -result {1 1 1 1 1}
+
+test rate-hmax-both-orders {the larger h peak wins early or late} -body {
+    set early [file join $scratch rate_early.dat]
+    set late  [file join $scratch rate_late.dat]
+    write_integrator $early {2.2 2.9 2.2 2.2 2.2 2.4 2.2 2.2}
+    write_integrator $late  {2.2 2.4 2.2 2.2 2.2 2.9 2.2 2.2}
+    list [figure [measure::rate $early 0.6 0] hmax_v] [figure [measure::rate $late 0.6 0] hmax_v]
+} -result {2.9 2.9}
+
+test rate-settling {pulses before t0 are left out} -body {
+    set path [file join $scratch rate.dat]
+    measure::rate $path 0.6 3e-6
+} -returnCodes error -match glob -result {3 periods after 3e-6 s, at least 4*}
+
+test rate-few-periods {three periods are too few} -body {
+    set path [file join $scratch rate_short.dat]
+    write_integrator $path [lrepeat 4 2.2]
+    measure::rate $path 0.6 0
+} -returnCodes error -match glob -result {3 periods after 0 s, at least 4*}
+
+test rate-silent {a record without pulses fails} -body {
+    measure::rate [file join $scratch rate.dat] 1.5 0
+} -returnCodes error -match glob -result {0 periods after*}
+
+test rate-no-holdoff {an enable that never falls fails} -body {
+    set path [file join $scratch rate_no_holdoff.dat]
+    write_integrator $path [lrepeat 8 2.2] 0
+    measure::rate $path 0.6 0
+} -returnCodes error -match glob -result {no hold-off after the pulse*}
+
+test rate-missing {a missing record fails} -body {
+    measure::rate [file join $scratch none.dat] 0.6 0
+} -returnCodes error -match glob -result {no data file*}
+
+test rate-garbled {a garbled record fails} -body {
+    measure::rate [case rate_garbled.dat] 0.6 0
+} -returnCodes error -match glob -result {*'0.6O' is not a number}
+
+test rate-columns {a record of another bench fails} -body {
+    measure::rate [file join $scratch count.dat] 0.6 0
+} -returnCodes error -match glob -result {*has 4 columns, expected 6}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
