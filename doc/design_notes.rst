@@ -289,8 +289,9 @@ A hold-off that coupled the falling reset edge into ``h`` through a MIM
 also coupled the rising edge, and ``h`` peaked at 4.16 V at ff and 3.6 V
 against the 3.3 V rating of MHN's gate. The hold-off is now a ramp: MHD
 empties CH while the reset is on, and 0.25 uA charges it afterwards, so
-``h`` never leaves 0 V to vlg. CH of 14 um by 14 um gives 470 to 960 ns over
-the corners, which caps the rate at 1.0 to 1.7 MHz.
+``h`` never leaves 0 V to vlg. CH of 14 um by 14 um gives 576 to 985 ns over
+the sign-off corners (``make integrator-rate``), which caps the rate at
+1.0 to 1.7 MHz.
 
 4.9 Comparator delay
 --------------------
@@ -311,8 +312,9 @@ and mirror gave no pulse from the Newton solution at tt and ff (row
 ``dcstart``), although the integrator alone left its DC point within
 40 ns. The cause was not traced further. At 96 fF (8 um by
 8 um) it gives 6, 6 and 8 pulses at tt, ss and ff. The larger capacitor
-loads ``n1`` and lengthens the dead time to 30 ns at ss, 35 ns at tt and
-41 ns at ff on the integrator alone at 1.6 uA with typ passives. It also
+loads ``n1`` and lengthens the dead time by about 5 ns. ``make
+integrator-rate`` gives 37 to 40 ns at 1.6 uA and 65 to 72 ns at the
+quiescent copy current over the sign-off corners. It also
 pushes ``out2`` to -0.72 V for about 0.6 ns at each reset, which the
 device-rating run shows (``make ratings``).
 
@@ -363,6 +365,13 @@ Magic's extraction writes each npn13G2 with ``nx`` alone, so the extracted
 core and start-up had self-heating on, and Newton iteration failed at ff
 from guesses that converge on the schematic. Every deck now sets
 ``alterparam npn13g2 selft=0`` and resets before its first analysis.
+
+5.6 Integrator bench started from a huge node voltage
+----------------------------------------------------
+
+The first integrator-alone run put ``iin`` at 16 V at the operating point,
+because its ideal copy source drove the idle integrator with the supply at
+0 V. The copy current now ramps in from 5 to 6 us, after the supply ramp.
 
 6 Layout
 ========

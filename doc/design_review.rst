@@ -216,8 +216,8 @@ fix and its cover.
      - Comparator delay plus reset is 36 ns at ss against 25 ns.
      - minor
      - Faster comparator and early release of its output (design note
-       4.9). With the 96 fF feedback MIM (design note 4.10) it is 30, 35
-       and 41 ns at ss, tt and ff, over budget.
+       4.9). With the 96 fF feedback MIM (design note 4.10) it is 37 to
+       40 ns at full scale (``make integrator-rate``), over budget.
      - Row ``count``; the budget itself is listed as ``dead_time``.
    * - 23
      - The integrator alone has no DC point that Newton finds without close
@@ -239,8 +239,8 @@ fix and its cover.
      - The hold-off varies from 247 to 649 ns over the corners, and the
        rate cap at ff is 3.1 MHz.
      - minor
-     - The ramp hold-off gives 470 to 960 ns, a rate cap of 1.0 to 1.7 MHz,
-       below the 1.12 us full-scale period at ss.
+     - The ramp hold-off gives 576 to 985 ns, a rate cap of 1.0 to 1.7 MHz,
+       below the 1.13 us full-scale period at ss.
      - ``make integrator-rate`` and ``make overrange``.
    * - 26
      - Above the cap the rate falls slightly with current at ss (6.6%),

@@ -17,7 +17,8 @@ simulated from their extracted netlists unless a table says otherwise, and
 the integrator is always its schematic.
 
 Every run of sections 2 to 6 was made on 2026-12-23 from commit 54471df,
-whose circuits are those of commit d5fb19f. The count runs of section 7
+whose circuits are those of commit d5fb19f, and the run of section 8 the
+same day from commit 350bfed with the same circuits. The count runs of section 7
 were made the same day with the circuits of commit d5fb19f.
 
 2 Crossings
@@ -225,3 +226,86 @@ The corner ends alone span about 21.6%, most of it the MIM's +/-10% in the
 bcs and wcs sections. Sample 10 is the worst at both ends, and the gain is
 centred within 0.2% between them, so the row is met with about 0.1 and
 0.4% to spare.
+
+8 Integrator alone
+==================
+
+``make integrator-rate`` runs the integrator's schematic alone, fed by an
+ideal copy current, with vth at 0.6 V behind the core's R3 and output
+capacitance, at the three sign-off corners. The dead time is the period
+less the ramp from the reset level to vth at the measured slope, so no MIM
+value is assumed. The hold-off runs from each pulse edge to the rise of
+``en``. Each figure is a mean over 6 to 50 steady periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 16 16 18
+
+   * - Corner
+     - Copy
+     - Period, ns
+     - Dead time, ns
+     - Hold-off, ns
+     - Largest h, V
+   * - tt, 27 C, 3.3 V
+     - 1.6 uA
+     - 1036.8
+     - 37.9
+     - 789.9
+     - 0.88
+   * - tt, 27 C, 3.3 V
+     - 0.24 uA
+     - 6733.3
+     - 67.6
+     - 780.8
+     - 2.65
+   * - tt, 27 C, 3.3 V
+     - 4 uA
+     - 790.9
+     - capped
+     - 788.5
+     - 0.67
+   * - ss, -40 C, 2.7 V
+     - 1.6 uA
+     - 1131.2
+     - 37.3
+     - 983.3
+     - 0.86
+   * - ss, -40 C, 2.7 V
+     - 0.24 uA
+     - 7364.4
+     - 64.7
+     - 976.1
+     - 1.92
+   * - ss, -40 C, 2.7 V
+     - 4 uA
+     - 988.4
+     - capped
+     - 985.0
+     - 0.75
+   * - ff, 125 C, 3.6 V
+     - 1.6 uA
+     - 943.3
+     - 40.4
+     - 588.1
+     - 0.89
+   * - ff, 125 C, 3.6 V
+     - 0.24 uA
+     - 6104.5
+     - 72.0
+     - 575.7
+     - 3.14
+   * - ff, 125 C, 3.6 V
+     - 4 uA
+     - 587.9
+     - capped
+     - 585.4
+     - 0.55
+
+At 4 uA the period is the hold-off plus about 3 ns, so the rate is capped
+at 1.01 MHz at ss, 1.26 MHz at tt and 1.70 MHz at ff. At ss the cap lies
+only 14% above the full-scale rate. The dead time of 37 to 40 ns at full
+scale exceeds the 25 ns budget, and at the quiescent copy current the
+slower ramp makes it 65 to 72 ns, about 1% of reading. The hold-off node
+``h`` reaches 3.14 V at ff, 0.16 V below the gate rating of MHN. The target
+took 9 min 18 s of CPU time.
