@@ -258,7 +258,7 @@ output stage is now a NAND of the reset and the lockout, so ``pulse`` is
 low and stays low in lockout.
 
 4.6 Reset loop without a resting point
--------------------------------------
+--------------------------------------
 
 The latch and the one-shot timer formed a negative feedback loop through
 ``tm``, which held the DC point with the comparator low and the switch
@@ -305,7 +305,7 @@ CPF at 24 fF. Note 4.10 gives the figures with the present CPF. The dead
 time exceeds the 25 ns budget, and the count row carries it.
 
 4.10 Feedback capacitor too small for the extracted blocks
----------------------------------------------------------
+----------------------------------------------------------
 
 With CPF at 24 fF the whole circuit with the extracted core, OTA, start-up
 and mirror gave no pulse from the Newton solution at tt and ff (row
@@ -367,7 +367,7 @@ from guesses that converge on the schematic. Every deck now sets
 ``alterparam npn13g2 selft=0`` and resets before its first analysis.
 
 5.6 Integrator bench started from a huge node voltage
-----------------------------------------------------
+-----------------------------------------------------
 
 The first integrator-alone run put ``iin`` at 16 V at the operating point,
 because its ideal copy source drove the idle integrator with the supply at

@@ -13,13 +13,14 @@ reads the supply current of the reference as a number.
 
 ```
  vdd ──► ensor_mirror ──────────────► vdds ──┬──► ensor_core ◄──► ensor_ota
-  (sense device, copy 1:50,                  ├──► ensor_startup
+  (50 sense units, 1:50 copy,                ├──► ensor_startup
    cascode, regulation amplifier)            └──► bench sink (test only)
              │ iout = I(vdds) / 50
              ▼                 vref ◄── ensor_core
       ensor_integrator ◄─────────┘
    (MIM, reset switch, comparator,
-    one-shot, hold-off, output stage on vddd)
+    reset drive, hold-off ramp, lockout,
+    output stage on vddd)
              │ pulse
              ▼
       ensor_counter ◄── clk, rst_n, start, win_sel, lim_lo, lim_hi
@@ -29,46 +30,29 @@ reads the supply current of the reference as a number.
 
 The five analog leaf cells are xschem schematics in `xschem/`. The top level
 above them is `spice/ensor.spice`, the counter is `rtl/ensor_counter.sv`, and
-the benches are plain ngspice decks in `benches/`.
+the benches are plain ngspice decks in `benches/`. The core, OTA, start-up
+and mirror are drawn by one Magic Tcl script each in `layout/`, and every
+bench of `signoff/ensor.toml` simulates them from their extracted layouts
+(capacitance only). The integrator stays a schematic with estimated wire
+loads.
+
+The drawn blocks have the areas below, from `signoff run` on their own
+configurations (`signoff/ensor_core.toml` and the others), each of which
+passes DRC, LVS and extraction.
+
+| Block | Area | Matching | Picture |
+|---|---|---|---|
+| ensor_core | 33229 um2 | 9 x 8 common-centroid npn13G2 array, interleaved unit resistors, leg PMOS row with dummies | `doc/img/ensor_core.png` |
+| ensor_ota | 12588 um2 | common-centroid input pair and loads, end dummies | `doc/img/ensor_ota.png` |
+| ensor_startup | 2072 um2 | compact, replica npn at the edge next to the core | `doc/img/ensor_startup.png` |
+| ensor_mirror | 26086 um2 | 50 sense units and the copy unit in one array, copy at the centre; common-centroid regulation pair | `doc/img/ensor_mirror.png` |
+
+The pictures are written by `make pictures` (KLayout, `scripts/layout_png.py`)
+from the GDS that `make layout` builds.
 
 ## 2 Results
 
-The table below gives every row of the specification that has a bench, with
-the worst figure over the three sign-off corners (tt at 3.3 V and 27 C, ss at
-2.7 V and -40 C, ff at 3.6 V and 125 C). Every figure comes from the
-schematic netlists, with the kit's junction areas and estimated wire loads,
-in the `signoff run signoff/ensor.toml` that CI ran on commit e394660 on
-2026-12-22 (1692 s in all). No block is drawn yet,
-so no figure is extracted, and no model exists yet.
-
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Temperature coefficient, box method | 60 ppm/C at most | 16.3 ppm/C | ss | met (stretch 35 met) |
-| Output voltage at 27 C | reported | 0.5987 to 0.6037 V | ff, ss | reported |
-| Output spread, sigma over mean, 30 samples | 1.5% at most | 1.30% | ff | met |
-| Line regulation, 2.7 to 3.6 V | 2 mV at most | 0.16 mV | ff | met |
-| PSRR at 10 kHz | 45 dB at least | 66.2 dB | ff | met (stretch 60 met) |
-| Supply current, typical | 40 uA at most | 26.1 uA | tt | met |
-| Start-up after a 10 us ramp, 10 samples at -40 and 125 C | 20 us at most | 32.6 us | ss, 125 C | missed, pending |
-| Start-up final value against 0.6 V (project row) | 10% at most | 3.3% | ss, 125 C | met |
-| OTA loop phase margin | 45 deg at least | 56.3 deg | ff | met |
-| Mirror drop at 80 uA | 0.25 V at most | 0.186 V | ss | met |
-| Regulation loop phase margin | 45 deg at least | 51.5 deg | ss | met |
-| Count error, quiescent to 80 uA | 15% at most | 12.4% | ss | met |
-| Counts for 10 uA per window | 50 at least | 55.7 | ss | met |
-| Pulse rate at 80 uA | reported | 0.88 to 1.10 MHz | ss, ff | reported |
-| Whole circuit, counter reading the sink, typical | 15% at most | 3.2% | tt | met |
-| Whole circuit, counter reading the sink | 15% at most | 13.7% | ss | met |
-| Counter reset test, unknown outputs | 0 | 0 | Icarus | met |
-| Pulses from the DC operating point (project row) | 3 at least | no value | all | pending |
-| Pulses with 1.5 kohm from vdds to vss (project row) | 0 | 0 | all | met |
-| vref ripple while counting (project row) | 6 mV at most | 0.57 mV | ff | met |
-
-The model, the counter bench, the flow rows and the drawn areas have no
-bench yet.
-
-The rows that are not met, and every part not built yet, are listed with
-their reasons in `signoff/pending`.
+RESULTS
 
 ## 3 Use
 
@@ -90,6 +74,21 @@ make test
 
 One bench at one corner runs with `make sim BENCH=count CORNER=ss_m40C_2v7`.
 
+The runs that are too long for CI are make targets, and their results are
+recorded in `doc/runs.rst`.
+
+| Target | Run |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges (`crossings-core` and the others one block each) |
+| `make ratings` | whole circuit at ff and 3.6 V, every device's largest terminal voltages against 3.3 V |
+| `make overrange` | sensed current above full scale, and a 1 kohm short on vdds |
+| `make startup-offset` | start-up with 3 mV of either sign on the OTA input |
+| `make drop-hot` | mirror drop at ff, 125 C and 2.7 V |
+| `make integrator-rate` | integrator alone: period, dead time and hold-off |
+| `make runs` | all of the above |
+| `make layout`, `make pictures` | GDS of the drawn blocks, and their pictures |
+| `make nodesets` | operating-point guesses for the DC and AC benches, regenerated after a circuit change |
+
 ## 4 Tools
 
 The project needs the tools below. `.ci/run` installs the Debian packages
@@ -100,6 +99,8 @@ itself and checks that the others are on the machine.
 | IHP SG13G2 PDK 0.3.0, under `$PDK_ROOT` | devices, models, xschem symbols |
 | ngspice 45 | every bench, with d_cosim for the counter |
 | xschem | netlists of the leaf schematics |
+| Magic 8.3 | layout scripts, extraction inside signoff |
+| KLayout 0.30 | DRC inside signoff, and the layout pictures |
 | Icarus Verilog 13 | the counter inside d_cosim (ivlng) and the reset test |
 | Tcl 8.6 with tcllib (Debian `tcl`, `tcllib`) | build scripts and measurements |
 | GNU make (Debian `make`) | targets |
