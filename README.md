@@ -52,7 +52,7 @@ from the GDS that `make layout` builds.
 
 ## 2 Results
 
-RESULTS
+Results are filled in from the CI run below.
 
 ## 3 Use
 
