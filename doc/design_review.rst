@@ -17,7 +17,11 @@ come from a reading of the first whole circuit on transistors. Findings 23
 to 28 come from one reviewer who read the specification, the plan and the
 new reset loop of the integrator (its description and netlist, with block
 runs of the integrator alone), after that loop had been drawn in the
-schematic and before it landed. A finding is covered when the row, bench or
+schematic and before it landed. The loop was then changed (feedback through
+a MIM instead of a hysteresis current, hold-off from a ramp), and findings
+29 to 33 come from one more reviewer who read the specification, the plan
+and the loop as built, with block runs of the integrator alone. That
+reviewer did not run the whole circuit, mismatch or the crossings. A finding is covered when the row, bench or
 run named in the last column exists and runs in CI or as a recorded make
 target (``doc/runs.rst``). "Not yet" means that nothing covers it so far,
 and the item then stands in ``signoff/pending``.
@@ -262,4 +266,45 @@ fix and its cover.
      - Listed by the device-rating run with its reason.
      - ``make ratings``: MPL at 3.53 V gate-drain and 3.56 V drain-source
        at DC, M1 3.61 V gate-bulk; listed as ``ratings``.
-
+   * - 29
+     - The lockout trips at 0.76 to 0.99 V of drop over the corners, so a
+       part drawing a few hundred uA reads zero counts with ``over`` low,
+       like a dead sensor, rather than a count that rises to saturation.
+     - major
+     - None yet. A zero count never passes, so no bad part escapes through
+       it, but at ss the rate falls through the quiescent rate just before
+       the lockout trips.
+     - ``make overrange`` (``doc/runs.rst``); listed as
+       ``overrange_band``.
+   * - 30
+     - CPF pushes ``out2`` to -0.74 V at each reset at ff and 3.6 V, so MC1P
+       sees 3.50 V gate-source for about 0.3 ns a pulse, and the MSC drain
+       junction is forward-biased at every pulse at tt and ff.
+     - minor
+     - None yet. A shunt MIM on ``out2`` would divide the kick, and the
+       dcstart row must then be run again.
+     - ``make ratings``; listed as ``ratings``.
+   * - 31
+     - MHD sees the DC level of rst, so the hold-off is part of the DC loop
+       at 80 uA sensed and above (``h`` at the MHN threshold at 1.6 uA of
+       copy current), which the DC argument left out.
+     - minor
+     - None yet. Driving MHD from a restored reset would hold ``h`` at vlg
+       at DC for every current. The integrator alone still left that point
+       within 14 ns at tt and ff.
+     - Row ``dcstart`` covers the quiescent current only; listed as
+       ``holdoff_dc``.
+   * - 32
+     - The reviewer's block bench of the integrator alone took the
+       transient fallback at tt and found no Newton point at ss.
+     - minor
+     - The project's DC and AC benches run the whole circuit from generated
+       guesses, and signoff notes any fallback. The block-alone benches
+       carry no guesses.
+     - Row ``dcstart`` at the three corners.
+   * - 33
+     - Releasing the lockout emits one pulse of 57 ns that no reset caused
+       (the same case as finding 27).
+     - minor
+     - None yet.
+     - Listed as ``lockout_pulse``.
