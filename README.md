@@ -52,7 +52,62 @@ from the GDS that `make layout` builds.
 
 ## 2 Results
 
-Results are filled in from the CI run below.
+The table below gives every row of the specification that has a bench, with
+the worst figure over the three sign-off corners (tt at 3.3 V and 27 C, ss at
+2.7 V and -40 C, ff at 3.6 V and 125 C). Every figure comes from the
+`signoff run signoff/ensor.toml` of the CI run on commit 4409934 on
+2026-12-23 (`.ci/run` on a clean clone, 47 min in all). In each of its
+benches the core, OTA, start-up and mirror are their extracted layouts
+(capacitance only, the cells written "extracted by Magic" into the run's
+netlist) and the integrator is its schematic with estimated wire loads.
+signoff's own table calls these figures schematic ones. The model does not
+exist yet.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Temperature coefficient, box method | 60 ppm/C at most | 18.3 ppm/C | ss | met (stretch 35 met) |
+| Output voltage at 27 C | reported | 0.5969 to 0.6019 V | ff, ss | reported |
+| Output spread, sigma over mean, 30 samples | 1.5% at most | 1.36% | ff | met |
+| Line regulation, 2.7 to 3.6 V | 2 mV at most | 0.16 mV | ff | met |
+| PSRR at 10 kHz | 45 dB at least | 63.6 dB | ff | met (stretch 60 met) |
+| Supply current, typical | 40 uA at most | 32.8 uA | tt | met |
+| Start-up after a 10 us ramp, 10 samples at -40 and 125 C | 20 us at most | 18.8 us | ss, 125 C, sample 5 | met |
+| Start-up final value against 0.6 V (project row) | 10% at most | 3.6% | ss, 125 C, sample 8 | met |
+| OTA loop phase margin | 45 deg at least | 54.9 deg | ff | met |
+| Mirror drop at 80 uA (mirror alone) | 0.25 V at most | 0.186 V | ss | met |
+| Regulation loop phase margin (mirror alone) | 45 deg at least | 49.3 deg | ss | met |
+| Count error, quiescent to 80 uA, 10 samples | 15% at most | 14.9% | ff, sample 10 | met |
+| Counts for 10 uA per window | 50 at least | 56.0 | ss | met |
+| Pulse rate at 80 uA | reported | 0.91 to 1.14 MHz | ss, ff | reported |
+| Whole circuit, counter reading the sink, typical | 15% at most | 3.0% | tt | met |
+| Whole circuit, counter reading the sink | 15% at most | 14.1% | ss | met |
+| Counter reset test, unknown outputs | 0 | 0 | Icarus | met |
+| Pulses from the DC operating point (project row) | 3 at least | 6 | tt | met |
+| Pulses with 1.5 kohm from vdds to vss (project row) | 0 | 0 | all | met |
+| vref ripple while counting (project row) | 6 mV at most | 1.0 mV | ff | met |
+
+The count row is met with little to spare. The corner ends alone span
+about 21.6% of reading, most of it the MIM's spread in the kit's bcs and
+wcs sections, and the worst samples are -14.6% at ss and +14.9% at ff
+(`doc/runs.rst`, section 7).
+
+Each drawn block also has a configuration of its own, which in the same CI
+run passed DRC, LVS and extraction and held one short bench on the
+extracted block.
+
+| Configuration | Row | Worst figure | Where |
+|---|---|---|---|
+| `signoff/ensor_core.toml` | temperature coefficient, core alone | 18.3 ppm/C | ss |
+| `signoff/ensor_ota.toml` | OTA phase margin, core and OTA | 56.2 deg | ff |
+| `signoff/ensor_startup.toml` | start-up of core, OTA and start-up | 18.5 us | ss, 125 C |
+| `signoff/ensor_mirror.toml` | drop and regulation margin | 0.186 V, 49.3 deg | ss |
+
+The model, the counter bench and the flow rows have no bench yet. Runs
+outside CI (crossings, device ratings, sensed current above full scale,
+forced offset, hot drop and the integrator alone) are recorded in
+`doc/runs.rst`, failures included. The rows that are not met, the cases
+still open from those runs and from the design review, and every part not
+built yet are listed with their reasons in `signoff/pending`.
 
 ## 3 Use
 
