@@ -373,6 +373,15 @@ The first integrator-alone run put ``iin`` at 16 V at the operating point,
 because its ideal copy source drove the idle integrator with the supply at
 0 V. The copy current now ramps in from 5 to 6 us, after the supply ramp.
 
+5.7 Count bench time
+--------------------
+
+With ten mismatch samples at each corner the count row runs 33 whole-circuit
+transients of 82 us, about two thirds of the CPU time of CI, and CI took
+47 min. ngspice's largest step defaulted to the 5 ns print step. A 20 ns
+largest step gave the same errors to within 0.001% at ff over all eleven
+runs and cut each run by about a third.
+
 6 Layout
 ========
 
