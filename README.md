@@ -55,8 +55,8 @@ from the GDS that `make layout` builds.
 The table below gives every row of the specification that has a bench, with
 the worst figure over the three sign-off corners (tt at 3.3 V and 27 C, ss at
 2.7 V and -40 C, ff at 3.6 V and 125 C). Every figure comes from the
-`signoff run signoff/ensor.toml` of the CI run on commit 4409934 on
-2026-12-23 (`.ci/run` on a clean clone, 47 min in all). In each of its
+`signoff run signoff/ensor.toml` of the CI run on commit 1998348 on
+2026-12-23 (`.ci/run` on a clean clone, 37 min in all). In each of its
 benches the core, OTA, start-up and mirror are their extracted layouts
 (capacitance only, the cells written "extracted by Magic" into the run's
 netlist) and the integrator is its schematic with estimated wire loads.
