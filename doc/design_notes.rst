@@ -380,7 +380,7 @@ With ten mismatch samples at each corner the count row runs 33 whole-circuit
 transients of 82 us, about two thirds of the CPU time of CI, and CI took
 47 min. ngspice's largest step defaulted to the 5 ns print step. A 20 ns
 largest step gave the same errors to within 0.001% at ff over all eleven
-runs and cut each run by about a third.
+runs and cut each run by about a third, and CI then took 37 min.
 
 6 Layout
 ========
