@@ -120,9 +120,11 @@ every node, which moves vref by about 25 uV.
 ----------------------------------------
 
 The crossing run at ff transistors with wcs passives, -40 C and 3.6 V
-(``make crossings``) ended in a limit cycle with the output between 0.49
-and 0.65 V at about 550 kHz, and runs of the drawn start-up at ff, -40 C and
-3.6 V with typ passives did the same. The operating point itself is found by
+(``make crossings-startup``, the extracted start-up with the core and OTA
+as schematics) ended in a limit cycle with the output between 0.49 and
+0.65 V at about 550 kHz, and the same block bench at ff, -40 C and 3.6 V
+with typ passives did the same. The whole circuit with all four drawn
+blocks extracted settled at that crossing, but only after 19.3 us. The operating point itself is found by
 Newton iteration and a transient started there stays, and without the
 start-up the core and OTA recover from a 2 uA, 0.5 us pull on ``vgp``
 within 5 us. With the start-up the same pull starts the limit cycle. The
@@ -381,6 +383,14 @@ transients of 82 us, about two thirds of the CPU time of CI, and CI took
 47 min. ngspice's largest step defaulted to the 5 ns print step. A 20 ns
 largest step gave the same errors to within 0.001% at ff over all eleven
 runs and cut each run by about a third, and CI then took 37 min.
+
+5.8 Crossing runs stopped at the first failing block
+----------------------------------------------------
+
+``make crossings`` first ran the five blocks in one recipe, so the start-up
+failure at ff, -40 C stopped it before the mirror and the integrator ran.
+Each block is now a target of its own, and ``make -k crossings`` runs them
+all.
 
 6 Layout
 ========

@@ -401,7 +401,7 @@ T {same as MEN} 3290 1468 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 80 0 0 {name=CPF w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1400 50 0 1 {name=l981 lab=n1}
 C {lab_pin.sym} 1400 110 0 1 {name=l982 lab=out2}
-T {96 fF from n1: positive feedback on edges only, so the DC transfer stays single-valued} 1490 68 0 0 0.18 0.18 {}
+T {96 fF from n1: positive feedback on edges only; 24 fF left the extracted whole circuit resting at DC} 1490 68 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3200 360 0 0 {name=MHD l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 330 0 1 {name=l991 lab=h}
 C {lab_pin.sym} 3180 360 0 0 {name=l992 lab=rst}
@@ -411,5 +411,4 @@ T {empties h during the reset} 3290 348 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 500 0 0 {name=CH w=14u l=14u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3200 470 0 1 {name=l995 lab=h}
 C {lab_pin.sym} 3200 530 0 1 {name=l996 lab=vss}
-T {470 to 960 ns from empty to the MHN threshold over the corners, rate cap under 2.5 MHz} 3290 488 0 0 0.18 0.18 {}
-
+T {576 to 985 ns from empty to the MHN threshold over the corners, rate cap 1.0 to 1.7 MHz} 3290 488 0 0 0.18 0.18 {}

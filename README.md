@@ -37,8 +37,8 @@ bench of `signoff/ensor.toml` simulates them from their extracted layouts
 loads.
 
 The drawn blocks have the areas below, from `signoff run` on their own
-configurations (`signoff/ensor_core.toml` and the others), each of which
-passes DRC, LVS and extraction.
+configurations (`signoff/ensor_core.toml` and the others) in the CI run on
+commit 1998348, each of which passed DRC, LVS and extraction there.
 
 | Block | Area | Matching | Picture |
 |---|---|---|---|
@@ -93,12 +93,14 @@ wcs sections, and the worst samples are -14.6% at ss and +14.9% at ff
 
 Each drawn block also has a configuration of its own, which in the same CI
 run passed DRC, LVS and extraction and held one short bench on the
-extracted block.
+extracted block. The blocks that close the loop in those benches (the OTA
+and start-up for the core, the core and start-up for the OTA, the core and
+OTA for the start-up) are their schematics there.
 
 | Configuration | Row | Worst figure | Where |
 |---|---|---|---|
 | `signoff/ensor_core.toml` | temperature coefficient, core alone | 18.3 ppm/C | ss |
-| `signoff/ensor_ota.toml` | OTA phase margin, core and OTA | 56.2 deg | ff |
+| `signoff/ensor_ota.toml` | OTA phase margin in the core loop | 56.2 deg | ff |
 | `signoff/ensor_startup.toml` | start-up of core, OTA and start-up | 18.5 us | ss, 125 C |
 | `signoff/ensor_mirror.toml` | drop and regulation margin | 0.186 V, 49.3 deg | ss |
 
@@ -134,7 +136,7 @@ recorded in `doc/runs.rst`.
 
 | Target | Run |
 |---|---|
-| `make crossings` | each block's shortest bench at the crossings of the ranges (`crossings-core` and the others one block each) |
+| `make -k crossings` | each block's shortest bench at the crossings of the ranges (`crossings-core` and the others one block each) |
 | `make ratings` | whole circuit at ff and 3.6 V, every device's largest terminal voltages against 3.3 V |
 | `make overrange` | sensed current above full scale, and a 1 kohm short on vdds |
 | `make startup-offset` | start-up with 3 mV of either sign on the OTA input |
