@@ -12,7 +12,7 @@ DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
 CROSSING_BLOCKS := core ota startup mirror integrator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean \
+.PHONY: all netlists cosim model layout pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
         integrator-rate
 
@@ -29,6 +29,13 @@ cosim: build/cosim/ensor_counter.vvp
 
 build/cosim/ensor_counter.vvp: rtl/ensor_counter.sv benches/ensor_counter_cosim.sv scripts/cosim.tcl
 	tclsh scripts/cosim.tcl
+
+# Verilog-A model, compiled to OSDI for ngspice
+model: build/model/ensor.osdi
+
+build/model/ensor.osdi: model/ensor.va
+	@mkdir -p build/model
+	openvaf model/ensor.va -o $@
 
 # Drawn blocks, one Magic script each, written to build/gds. Magic can exit 0
 # after a script error, so the GDS is removed first and must exist after.
@@ -109,11 +116,11 @@ units:
 	tclsh tests/all.tcl
 
 # One bench at one corner: make sim BENCH=count
-sim: netlists cosim
+sim: netlists cosim model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration whole; the pending list is printed whatever the verdict
-signoff: netlists cosim layout
+signoff: netlists cosim model layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -1,0 +1,140 @@
+// ============================================================================
+// ensor.va  ENSOR behavioural model, reference and pulse train
+// ============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
+    inout vdd, vdda, vddd, vss, vref, vdds, pulse;
+    electrical vdd, vdda, vddd, vss, vref, vdds, pulse;
+    electrical x, q, h;
+
+    // ------------------------------------------------------------------------
+    // Core design, as drawn
+    // ------------------------------------------------------------------------
+    parameter real r1_units    = 6.0;       // rppd units of 1 um by 34.5 um
+    parameter real r2_units    = 47.0;
+    parameter real r3_units    = 13.5;      // two strings of 27 in parallel
+    parameter real q1_units    = 8.0;
+    parameter real q2_units    = 64.0;
+    parameter real leg_ratio   = 2.0;       // output leg against each core leg
+
+    // ------------------------------------------------------------------------
+    // Devices and loop at the corner, from block runs
+    // ------------------------------------------------------------------------
+    parameter real tnom        = 300.15;
+    parameter real r_unit      = 9.0e3;     // one rppd unit at tnom
+    parameter real r_unit_tc1  = 170e-6;
+    parameter real r_unit_tc2  = 0.0;
+    parameter real is_unit     = 1e-18;     // npn13G2 unit, diode-connected
+    parameter real is_xti      = 3.0;
+    parameter real is_eg       = 1.12;
+    parameter real ideality    = 1.0;
+    parameter real ideality_tc1 = 0.0;
+    parameter real ideality_tc2 = 0.0;
+    parameter real offset      = 0.0;       // OTA input offset, va - vb
+    parameter real offset_tc1  = 0.0;
+    parameter real offset_tc2  = 0.0;
+    parameter real mirror_err  = 0.0;       // leg ratio error
+    parameter real mirror_tc1  = 0.0;
+    parameter real mirror_tc2  = 0.0;
+    parameter real line        = 0.0;       // dvref/dvdd
+    parameter real vdd_fit     = 3.3;
+    parameter real vdd_on      = 1.6;       // supply where the reference has started
+    parameter real rout        = 1e3;
+
+    // ------------------------------------------------------------------------
+    // Sensor and pulse train, from block runs
+    // ------------------------------------------------------------------------
+    parameter real iq          = 30e-6;     // core, OTA and start-up, from vdds
+    parameter real ia          = 20e-6;     // regulation amplifier and integrator
+    parameter real r_sense     = 2.3e3;     // sense device in triode
+    parameter real copy_ratio  = 0.02;
+    parameter real cint        = 2.66e-12;  // integrator, as seen by the ramp
+    parameter real x_reset     = 0.0;       // level after a reset
+    parameter real dead_min    = 19e-9;     // comparator delay plus reset, fast ramp
+    parameter real dead_slope  = 24e-9;     // times sqrt(1 uA / copy)
+    parameter real holdoff     = 790e-9;
+    parameter real t_reset     = 2e-9;      // reset switch against cint
+    parameter real t_comparator = 1e-9;
+    parameter real t_intrinsic = 5.4e-9;    // dead time of the equations alone
+
+    real t, dt, vt, runit, r1, r2, r3, n, is1, is2, vos, k;
+    real i1, i2, vb, ve, ileg, vcore, vout;
+    integer step;
+    real reset, isensed, icopy, dead, set, enable, vth, vlow;
+
+    analog begin
+        t  = $temperature;
+        dt = t - tnom;
+        vt = `P_K * t / `P_Q;
+
+        // Resistors and diodes at temperature
+        runit = r_unit * (1.0 + r_unit_tc1 * dt + r_unit_tc2 * dt * dt);
+        r1  = runit * r1_units;
+        r2  = runit * r2_units;
+        r3  = runit * r3_units;
+        n   = ideality * (1.0 + ideality_tc1 * dt + ideality_tc2 * dt * dt);
+        is1 = q1_units * is_unit * pow(t / tnom, is_xti)
+              * exp(is_eg / (`P_K / `P_Q) * (1.0 / tnom - 1.0 / t));
+        is2 = is1 * q2_units / q1_units;
+        vos = offset + offset_tc1 * dt + offset_tc2 * dt * dt;
+        k   = leg_ratio * (1.0 + mirror_err + mirror_tc1 * dt + mirror_tc2 * dt * dt);
+
+        // Banba core: equal leg currents, va = vb + vos, so
+        // i2 = i1 - vos / r2 and r1 i2 = vb + vos - ve
+        i1 = n * vt * ln(q2_units / q1_units) / r1;
+        for (step = 0; step < 6; step = step + 1) begin
+            i2 = i1 - vos / r2;
+            vb = n * vt * ln(i1 / is1);
+            ve = n * vt * ln(i2 / is2);
+            i1 = (vb + vos - ve) / r1 + vos / r2;
+        end
+        i2   = i1 - vos / r2;
+        vb   = n * vt * ln(i1 / is1);
+        ileg = i1 + vb / r2;
+        vcore = k * ileg * r3;
+
+        // Line and supply
+        vout = (vcore + line * (V(vdd, vss) - vdd_fit))
+               * 0.5 * (1.0 + tanh((V(vdd, vss) - vdd_on) / 0.05));
+        I(vref, vss) <+ (V(vref, vss) - vout) / rout;
+
+        // Sensing mirror
+        isensed = V(vdd, vdds) / r_sense;
+        I(vdd, vdds)  <+ isensed;
+        I(vdds, vss)  <+ iq * 0.5 * (1.0 + tanh((V(vdds, vss) - vdd_on) / 0.05));
+        I(vdda, vss)  <+ ia;
+        icopy = copy_ratio * max(isensed, 0.0);
+        I(vdd, vss)   <+ icopy;
+
+        // Integrator: the copy charges cint, the reset discharges it
+        reset = 0.5 * (1.0 + tanh((V(q) - 0.5) / 0.05));
+        I(x) <+ -icopy + reset * (V(x) - x_reset) * cint / t_reset;
+        I(x) <+ ddt(cint * V(x));
+
+        // The copy charge lost in the dead time raises the threshold that
+        // the ramp must reach, so the period is cint (vth - x_reset) / icopy
+        // plus the dead time
+        dead = dead_min + dead_slope * sqrt(1e-6 / max(icopy, 1e-9));
+        vth  = V(vref, vss) + icopy * (dead - t_intrinsic) / cint;
+        vlow = x_reset + 5e-3;
+
+        // Comparator as a Schmitt trigger from vth down to vlow, enabled
+        // once the hold-off has run out
+        enable = 0.5 * (1.0 + tanh((V(h) - 0.9) / 0.02));
+        set    = 0.5 * (1.0 + tanh((V(x) - vth + (vth - vlow) * reset) / 1e-3));
+        set    = set * (1.0 - (1.0 - enable)
+                              * 0.5 * (1.0 - tanh((V(q) - 0.2) / 0.05)));
+        I(q) <+ V(q) - set;
+        I(q) <+ ddt(t_comparator * V(q));
+
+        // Hold-off ramp, discharged by each reset
+        I(h) <+ V(h) - 1.0 + reset * V(h) * 200.0;
+        I(h) <+ ddt(holdoff / ln(10.0) * V(h));
+
+        // Pulse on the counter's supply
+        I(pulse, vss) <+ (V(pulse, vss) - reset * V(vddd, vss)) / 100.0;
+    end
+endmodule
