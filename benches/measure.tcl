@@ -445,12 +445,15 @@ proc measure::rate {path level t0} {
     }
     set ramp    [expr {[tcl::mathop::+ {*}$ramps] / $periods}]
     set holdoff [expr {[tcl::mathop::+ {*}$holdoffs] / $periods}]
+    set slope   [expr {$swing / $ramp}]
 
     return [list period_ns [expr {1e9 * $period}] \
                  dead_ns [expr {1e9 * ($period - $ramp)}] \
                  holdoff_ns [expr {1e9 * $holdoff}] \
                  hmax_v $hmax \
-                 rate_mhz [expr {1e-6 / $period}]]
+                 rate_mhz [expr {1e-6 / $period}] \
+                 slope_v_per_us [expr {1e-6 * $slope}] \
+                 reset_v $floor]
 }
 
 # First of a sorted list of times inside (start, end), or ""

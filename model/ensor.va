@@ -13,52 +13,53 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
     // ------------------------------------------------------------------------
     // Core design, as drawn
     // ------------------------------------------------------------------------
-    parameter real r1_units    = 6.0;       // rppd units of 1 um by 34.5 um
-    parameter real r2_units    = 47.0;
-    parameter real r3_units    = 13.5;      // two strings of 27 in parallel
-    parameter real q1_units    = 8.0;
-    parameter real q2_units    = 64.0;
-    parameter real leg_ratio   = 2.0;       // output leg against each core leg
+    parameter real r1_units     = 6.0;        // rppd units of 1 um by 34.5 um
+    parameter real r2_units     = 47.0;
+    parameter real r3_units     = 13.5;       // two strings of 27 in parallel
+    parameter real q1_units     = 8.0;
+    parameter real q2_units     = 64.0;
+    parameter real leg_ratio    = 2.0;        // output leg against each core leg
 
     // ------------------------------------------------------------------------
     // Devices and loop at the corner, from block runs
     // ------------------------------------------------------------------------
-    parameter real tnom        = 300.15;
-    parameter real r_unit      = 9.0e3;     // one rppd unit at tnom
-    parameter real r_unit_tc1  = 170e-6;
-    parameter real r_unit_tc2  = 0.0;
-    parameter real is_unit     = 1e-18;     // npn13G2 unit, diode-connected
-    parameter real is_xti      = 3.0;
-    parameter real is_eg       = 1.12;
-    parameter real ideality    = 1.0;
-    parameter real ideality_tc1 = 0.0;
-    parameter real ideality_tc2 = 0.0;
-    parameter real offset      = 0.0;       // OTA input offset, va - vb
-    parameter real offset_tc1  = 0.0;
-    parameter real offset_tc2  = 0.0;
-    parameter real mirror_err  = 0.0;       // leg ratio error
-    parameter real mirror_tc1  = 0.0;
-    parameter real mirror_tc2  = 0.0;
-    parameter real line        = 0.0;       // dvref/dvdd
-    parameter real vdd_fit     = 3.3;
-    parameter real vdd_on      = 1.6;       // supply where the reference has started
-    parameter real rout        = 1e3;
+    // The defaults are the typical corner's, as the model bench fitted them
+    // from the extracted blocks. Each bench run replaces all of them.
+    parameter real tnom         = 300.15;
+    parameter real r_unit       = 8934;       // one rppd unit at tnom
+    parameter real r_unit_tc1   = 1.612e-4;
+    parameter real r_unit_tc2   = 3.969e-7;
+    parameter real is_unit      = 1.212e-17;  // npn13G2 unit, diode-connected
+    parameter real is_xti       = 2.786;
+    parameter real is_eg        = 1.025;
+    parameter real ideality     = 1.023;
+    parameter real ideality_tc1 = 1.752e-4;
+    parameter real ideality_tc2 = 1.7e-7;
+    parameter real offset       = 1.517e-5;   // OTA input offset, va - vb
+    parameter real offset_tc1   = 9.351e-8;
+    parameter real offset_tc2   = 3.324e-10;
+    parameter real mirror_err   = -8.997e-5;  // leg ratio error
+    parameter real mirror_tc1   = 2.285e-6;
+    parameter real mirror_tc2   = 1.994e-8;
+    parameter real line         = 1.176e-4;   // dvref/dvdd
+    parameter real vdd_fit      = 3.3;
+    parameter real vdd_on       = 1.6;        // supply where the reference has started
+    parameter real rout         = 1e3;
 
     // ------------------------------------------------------------------------
     // Sensor and pulse train, from block runs
     // ------------------------------------------------------------------------
-    parameter real iq          = 30e-6;     // core, OTA and start-up, from vdds
-    parameter real ia          = 20e-6;     // regulation amplifier and integrator
-    parameter real r_sense     = 2.3e3;     // sense device in triode
-    parameter real copy_ratio  = 0.02;
-    parameter real cint        = 2.66e-12;  // integrator, as seen by the ramp
-    parameter real x_reset     = 0.0;       // level after a reset
-    parameter real dead_min    = 19e-9;     // comparator delay plus reset, fast ramp
-    parameter real dead_slope  = 24e-9;     // times sqrt(1 uA / copy)
-    parameter real holdoff     = 790e-9;
-    parameter real t_reset     = 2e-9;      // reset switch against cint
+    parameter real iq           = 1.733e-5;   // core, OTA and start-up, from vdds
+    parameter real r_sense      = 1391;       // sense device in triode
+    parameter real copy_ratio   = 0.02;
+    parameter real cint         = 2.647e-12;  // integrator, as seen by the ramp
+    parameter real x_reset      = -3.702e-3;  // level after a reset
+    parameter real dead_min     = 1.903e-8;   // comparator delay plus reset, fast ramp
+    parameter real dead_slope   = 2.382e-8;   // times sqrt(1 uA / copy)
+    parameter real holdoff      = 7.885e-7;
+    parameter real t_reset      = 2e-9;       // reset switch against cint
     parameter real t_comparator = 1e-9;
-    parameter real t_intrinsic = 5.4e-9;    // dead time of the equations alone
+    parameter real t_intrinsic  = 5.4e-9;     // dead time of the equations alone
 
     real t, dt, vt, runit, r1, r2, r3, n, is1, is2, vos, k;
     real i1, i2, vb, ve, ileg, vcore, vout;
@@ -105,7 +106,6 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
         isensed = V(vdd, vdds) / r_sense;
         I(vdd, vdds)  <+ isensed;
         I(vdds, vss)  <+ iq * 0.5 * (1.0 + tanh((V(vdds, vss) - vdd_on) / 0.05));
-        I(vdda, vss)  <+ ia;
         icopy = copy_ratio * max(isensed, 0.0);
         I(vdd, vss)   <+ icopy;
 

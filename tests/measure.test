@@ -331,8 +331,10 @@ test rate-known {25 ns dead time, 400 ns hold-off, 858.33 ns period} -body {
          [near [figure $figures dead_ns] 25 0.01] \
          [near [figure $figures holdoff_ns] 400 0.01] \
          [near [figure $figures hmax_v] 2.2 1e-6] \
-         [near [figure $figures rate_mhz] [expr {1e-6 / $period}] 1e-6]
-} -result {1 1 1 1 1}
+         [near [figure $figures rate_mhz] [expr {1e-6 / $period}] 1e-6] \
+         [near [figure $figures slope_v_per_us] 0.6 1e-6] \
+         [near [figure $figures reset_v] 0.1 1e-9]
+} -result {1 1 1 1 1 1 1}
 
 test rate-hmax-both-orders {the larger h peak wins early or late} -body {
     set early [file join $scratch rate_early.dat]
