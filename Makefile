@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
-        integrator-rate
+        integrator-rate plots
 
 # Whole circuit at typical
 all: netlists cosim
@@ -50,6 +50,18 @@ pictures: layout
 # Operating-point guesses for the DC and AC benches, committed in benches/
 nodesets: netlists
 	tclsh scripts/nodesets.tcl
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+MODEL_SWEEP := build/model/rate_sweep.dat
+
+# Plots from bench runs in build/plots, committed in doc/img. MODEL=1 adds
+# the model's rate sweep and fails without it.
+plots: netlists layout
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (Debian gnuplot-nox)" >&2; exit 1; }
+	tclsh scripts/plots.tcl $(if $(filter 1,$(MODEL)),--model $(MODEL_SWEEP))
 
 # ----------------------------------------------------------------------------
 # Runs outside CI, recorded in doc/runs.rst

@@ -1,0 +1,16 @@
+include = "signoff/ensor.limits.toml"
+
+[[bench]]
+name = "tc"
+deck = "benches/tc.sp"
+post = "tclsh benches/measure.tcl tc tc.dat"
+
+[[bench]]
+name = "count"
+deck = "benches/count.sp"
+post = "tclsh benches/measure.tcl count count.dat 0.6 30e-6 60e-6 70e-6 80e-6"
+
+[[spec]]
+name   = "count"
+figure = "count.vref_ripple_mv"
+max    = 6

@@ -144,6 +144,7 @@ recorded in `doc/runs.rst`.
 | `make integrator-rate` | integrator alone: period, dead time and hold-off |
 | `make runs` | all of the above |
 | `make layout`, `make pictures` | GDS of the drawn blocks, and their pictures |
+| `make plots` | datasheet plots in `doc/img` from bench runs at the sign-off corners (`MODEL=1` adds the model's rate sweep) |
 | `make nodesets` | operating-point guesses for the DC and AC benches, regenerated after a circuit change |
 
 ## 4 Tools
@@ -161,6 +162,7 @@ itself and checks that the others are on the machine.
 | Icarus Verilog 13 | the counter inside d_cosim (ivlng) and the reset test |
 | Tcl 8.6 with tcllib (Debian `tcl`, `tcllib`) | build scripts and measurements |
 | GNU make (Debian `make`) | targets |
+| gnuplot (Debian `gnuplot-nox`) | datasheet plots of `make plots`, which CI does not run |
 | signoff | the sign-off of every row and check |
 
 signoff is the project's sign-off. Its last line is the verdict, and only
