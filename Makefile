@@ -12,7 +12,7 @@ DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
 CROSSING_BLOCKS := core ota startup mirror integrator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim model layout pictures nodesets units signoff pending test sim clean \
+.PHONY: all netlists cosim model model-records layout pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
         integrator-rate plots
 
@@ -36,6 +36,12 @@ model: build/model/ensor.osdi
 build/model/ensor.osdi: model/ensor.va
 	@mkdir -p build/model
 	openvaf model/ensor.va -o $@
+
+# Pulse rate over the whole 0 to 0.7 mA range from the model, fitted by the
+# model bench at the typical corner
+model-records: netlists cosim model layout
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/model/bench
+	tclsh scripts/model_records.tcl build/model/bench/spec/model/$(CORNER) build/model
 
 # Drawn blocks, one Magic script each, written to build/gds. Magic can exit 0
 # after a script error, so the GDS is removed first and must exist after.

@@ -59,7 +59,7 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
     parameter real holdoff      = 7.885e-7;
     parameter real t_reset      = 2e-9;       // reset switch against cint
     parameter real t_comparator = 1e-9;
-    parameter real t_intrinsic  = 5.4e-9;     // dead time of the equations alone
+    parameter real t_intrinsic  = 3.1e-9;     // dead time of the equations alone
 
     real t, dt, vt, runit, r1, r2, r3, n, is1, is2, vos, k;
     real i1, i2, vb, ve, ileg, vcore, vout;
@@ -109,9 +109,10 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
         icopy = copy_ratio * max(isensed, 0.0);
         I(vdd, vss)   <+ icopy;
 
-        // Integrator: the copy charges cint, the reset discharges it
+        // Integrator: the copy charges cint, and the reset switch takes both
+        // the copy and the charge
         reset = 0.5 * (1.0 + tanh((V(q) - 0.5) / 0.05));
-        I(x) <+ -icopy + reset * (V(x) - x_reset) * cint / t_reset;
+        I(x) <+ -icopy * (1.0 - reset) + reset * (V(x) - x_reset) * cint / t_reset;
         I(x) <+ ddt(cint * V(x));
 
         // The copy charge lost in the dead time raises the threshold that
@@ -123,7 +124,7 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
 
         // Comparator as a Schmitt trigger from vth down to vlow, enabled
         // once the hold-off has run out
-        enable = 0.5 * (1.0 + tanh((V(h) - 0.9) / 0.02));
+        enable = 0.5 * (1.0 + tanh((V(h) - 0.9) / 2e-3));
         set    = 0.5 * (1.0 + tanh((V(x) - vth + (vth - vlow) * reset) / 1e-3));
         set    = set * (1.0 - (1.0 - enable)
                               * 0.5 * (1.0 - tanh((V(q) - 0.2) / 0.05)));
