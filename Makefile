@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim layout pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
-        integrator-rate
+        integrator-rate flow
 
 # Whole circuit at typical
 all: netlists cosim
@@ -104,6 +104,11 @@ ratings: build/ratings/saves.spice
 
 build/ratings/saves.spice: $(NETLISTS) spice/ensor.spice benches/ratings.sp scripts/ratings.tcl
 	tclsh scripts/ratings.tcl saves $@
+
+# Counter through the stock ORFS flow into build/flow, with its slack and
+# routing figures
+flow:
+	tclsh scripts/flow.tcl
 
 units:
 	tclsh tests/all.tcl

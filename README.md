@@ -104,12 +104,13 @@ OTA for the start-up) are their schematics there.
 | `signoff/ensor_startup.toml` | start-up of core, OTA and start-up | 18.5 us | ss, 125 C |
 | `signoff/ensor_mirror.toml` | drop and regulation margin | 0.186 V, 49.3 deg | ss |
 
-The model, the counter bench and the flow rows have no bench yet. Runs
-outside CI (crossings, device ratings, sensed current above full scale,
-forced offset, hot drop and the integrator alone) are recorded in
-`doc/runs.rst`, failures included. The rows that are not met, the cases
-still open from those runs and from the design review, and every part not
-built yet are listed with their reasons in `signoff/pending`.
+The rows of the model and the counter bench have no bench yet, and the flow
+rows have not yet been through a CI run. Runs outside CI (crossings, device
+ratings, sensed current above full scale, forced offset, hot drop and the
+integrator alone) are recorded in `doc/runs.rst`, failures included. The
+rows that are not met, the cases still open from those runs and from the
+design review, and every part not built yet are listed with their reasons in
+`signoff/pending`.
 
 ## 3 Use
 
@@ -130,6 +131,12 @@ make test
 ```
 
 One bench at one corner runs with `make sim BENCH=count CORNER=ss_m40C_2v7`.
+
+`make flow` takes the counter through the kit's stock OpenROAD flow
+(`flow/config.mk` and `flow/ensor_counter.sdc`) into `build/flow`, then
+prints the setup and hold slack at the slow and fast Liberty corners and the
+detailed router's violation count. The bench flow of `signoff/ensor.toml`
+runs the same script.
 
 The runs that are too long for CI are make targets, and their results are
 recorded in `doc/runs.rst`.
@@ -161,6 +168,8 @@ itself and checks that the others are on the machine.
 | Icarus Verilog 13 | the counter inside d_cosim (ivlng) and the reset test |
 | Tcl 8.6 with tcllib (Debian `tcl`, `tcllib`) | build scripts and measurements |
 | GNU make (Debian `make`) | targets |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the counter's stock flow |
+| Python 3 with PyYAML, GNU time (Debian `python3-yaml`, `time`) | inside the stock flow |
 | signoff | the sign-off of every row and check |
 
 signoff is the project's sign-off. Its last line is the verdict, and only
