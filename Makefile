@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim model model-records layout pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
-        integrator-rate plots
+        integrator-rate plots flow
 
 # Whole circuit at typical
 all: netlists cosim
@@ -129,6 +129,11 @@ ratings: build/ratings/saves.spice
 
 build/ratings/saves.spice: $(NETLISTS) spice/ensor.spice benches/ratings.sp scripts/ratings.tcl
 	tclsh scripts/ratings.tcl saves $@
+
+# Counter through the stock ORFS flow into build/flow, with its slack and
+# routing figures
+flow:
+	tclsh scripts/flow.tcl
 
 units:
 	tclsh tests/all.tcl
