@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim model model-records layout pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
-        integrator-rate plots flow
+        integrator-rate plots flow datasheet
 
 # Whole circuit at typical
 all: netlists cosim
@@ -69,6 +69,14 @@ nodesets: netlists
 # ----------------------------------------------------------------------------
 
 MODEL_SWEEP := build/model/rate_sweep.dat
+
+# Datasheet tables in doc/ from the last signoff run of signoff/ensor.toml,
+# which RUN names in the tables, then the model records and every plot
+RUN ?= signoff run signoff/ensor.toml in build/signoff/ensor
+
+datasheet: model-records
+	tclsh scripts/datasheet.tcl build/signoff/ensor/spec "$(RUN)" doc
+	$(MAKE) --no-print-directory plots MODEL=1
 
 # Plots from bench runs in build/plots, committed in doc/img. MODEL=1 adds
 # the model's rate sweep and fails without it.

@@ -423,3 +423,63 @@ array pitch, so three units at one column had floating gates and LVS
 counted 16 PMOS against 13. The gate line is now drawn from the array
 positions.
 
+
+7 Model
+=======
+
+7.1 Pulse train resting at its DC point
+---------------------------------------
+
+The first pulse train used a first-order comparator with a latch on its own
+state. The reset balanced the copy current at a small partial reset, 0.6%
+of the switch, and the model sat there with no pulse. A latch is not enough
+once the reset grows with the latch state. The comparator is now a Schmitt
+trigger whose threshold moves from vth to the release level as the reset
+turns on, so the middle point is regenerative and the transient leaves it.
+Benches start the model from a supply ramp, as they do the circuit.
+
+7.2 Dead time from the equations
+--------------------------------
+
+A comparator time constant set from the measured dead time gave a period
+that moved by 5 to 10 ns with the time step, because the release level and
+the discharge overlapped. The dead time is now a charge: the threshold is
+raised by the copy current times the dead time over the capacitor, the
+reset is fast (2 ns) and releases 5 mV above the reset level, and the
+equations' own 3.1 ns are taken off.
+
+7.3 Hold-off cut short by a soft enable
+---------------------------------------
+
+An enable 20 mV wide on the hold-off ramp let the comparator start when
+the ramp was at 0.88, not 0.9, so the capped rate was 1.37 MHz against the
+circuit's 1.26 MHz. The enable is now 2 mV wide, and the model's cap is
+1.26 MHz at tt (``make model-records``).
+
+7.4 No pulse above 0.35 mA
+--------------------------
+
+At a copy current above about 7 uA the reset switch of the model could not
+pull the ramp below its release level against the copy, and the rate fell
+to zero. The switch now takes the copy current as well, as the circuit's
+switch does.
+
+7.5 Supply step at a corner temperature
+---------------------------------------
+
+The model bench first stepped the supply at the corner's temperature,
+where the 27 C nodesets do not hold, and ngspice fell back to a transient
+operating point at ss and ff. The script fails on that note. The supply
+step now runs at 27 C after the temperature sweeps.
+
+7.6 Residual at the hot end
+---------------------------
+
+With the diode law, the resistor curve, the OTA offset and the leg ratio
+fitted at -40, 42.5 and 125 C, the model still misses the transistors by
+0.46 mV at 125 C at tt and by up to 0.75 mV near 110 C at ss. The model's
+Q1 voltage is 0.05 mV above the circuit's at 125 C, so a current that the
+equal-leg equations leave out flows at the hot end. Fitting the diodes at
+the operating currents instead of 16 and 128 nA moves the 125 C figure by
+0.02 mV only, and was not kept. The row is met with 25% to spare at every
+corner.

@@ -57,4 +57,19 @@ test read-missing {a missing file fails} -body {
     datasheet::read_values [case no_such_values.csv]
 } -returnCodes error -match glob -result {no values file*}
 
+
+
+test figures-known {a bench log's figures are read by name} -body {
+    set figures [datasheet::read_figures [case datasheet_model.log]]
+    list [dict get $figures error_mv] [dict get $figures count_high_diff_pct] [dict size $figures]
+} -result {0.6400 -0.148 7}
+
+test figures-garbled {a figure that is no number fails} -body {
+    datasheet::read_figures [case datasheet_model_garbled.log]
+} -returnCodes error -match glob -result {*error_at_c is 'hot', not a number}
+
+test figures-missing-name {a figure the log lacks fails} -body {
+    set figures [datasheet::read_figures [case datasheet_model.log]]
+    datasheet::require $figures {error_mv route_violations} model.log
+} -returnCodes error -result {model.log printed no route_violations}
 cleanupTests
