@@ -12,7 +12,7 @@ DRAWN   := ensor_core ensor_ota ensor_startup ensor_mirror
 CROSSING_BLOCKS := core ota startup mirror integrator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim model model-records layout pictures nodesets units signoff pending test sim clean \
+.PHONY: all netlists cosim model model-records layout companions pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
         integrator-rate plots flow datasheet
 
@@ -52,6 +52,16 @@ build/gds/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout: $* wrote no $@" >&2; exit 1; }
+
+# Extracted netlists of the drawn core, OTA and start-up, which close the
+# loop around the block under test in each block's own configuration
+COMPANIONS := ensor_core ensor_ota ensor_startup
+
+companions: $(COMPANIONS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "companions: signoff extract wrote no $@" >&2; exit 1; }
 
 # Pictures of the drawn blocks for the documents, committed in doc/img
 pictures: layout
@@ -97,13 +107,13 @@ runs: crossings drop-hot startup-offset overrange ratings integrator-rate
 # block, so that make -k runs every block past a failing one
 crossings: $(CROSSING_BLOCKS:%=crossings-%)
 
-crossings-core: netlists layout
+crossings-core: netlists layout companions
 	signoff sim runs/crossings_core.toml core_tc --corner $(CROSSINGS) --out $(RUNS)/crossings_core
 
-crossings-ota: netlists layout
+crossings-ota: netlists layout companions
 	signoff sim runs/crossings_ota.toml ota_margin --corner $(CROSSINGS) --out $(RUNS)/crossings_ota
 
-crossings-startup: netlists layout
+crossings-startup: netlists layout companions
 	signoff sim runs/crossings_startup.toml startup_block --corner $(CROSSINGS) --out $(RUNS)/crossings_startup
 
 crossings-mirror: netlists layout
@@ -117,7 +127,7 @@ drop-hot: netlists layout
 	signoff sim signoff/ensor_mirror.toml drop --corner ff_125C_3v6 --at vdd=2.7 --out $(RUNS)/drop_hot
 
 # Start-up with 3 mV forced on the OTA's va input, both signs
-startup-offset: netlists layout
+startup-offset: netlists layout companions
 	signoff sim signoff/ensor_startup.toml startup_block --at offset=0.003,-0.003 --out $(RUNS)/startup_offset
 
 # Sensed current above full scale, and a 1 kohm short on vdds
@@ -151,7 +161,7 @@ sim: netlists cosim model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration whole; the pending list is printed whatever the verdict
-signoff: netlists cosim model layout
+signoff: netlists cosim model layout companions
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -3,11 +3,12 @@
 * core_tc.sp  Core output from -40 to 125 C on a bench supply
 * ============================================================================
 
-* The OTA and start-up close the core loop from their schematics. The sensed
-* rail comes straight from the bench supply, without the sensing mirror.
+* The OTA and start-up close the core loop from their extracted layouts
+* (make companions). The sensed rail comes straight from the bench supply,
+* without the sensing mirror.
 
-.include build/xschem/ensor_ota.spice
-.include build/xschem/ensor_startup.spice
+.include build/extracted/ensor_ota.spice
+.include build/extracted/ensor_startup.spice
 
 * ----------------------------------------------------------------------------
 * Supply and blocks

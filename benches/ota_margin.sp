@@ -3,11 +3,11 @@
 * ota_margin.sp  Core loop gain through the OTA on a bench supply
 * ============================================================================
 
-* The core and start-up come in from their schematics, so that only the OTA
-* is judged as drawn. The sensed rail comes straight from the bench supply.
+* The core and start-up come in from their extracted layouts (make
+* companions). The sensed rail comes straight from the bench supply.
 
-.include build/xschem/ensor_core.spice
-.include build/xschem/ensor_startup.spice
+.include build/extracted/ensor_core.spice
+.include build/extracted/ensor_startup.spice
 
 * ----------------------------------------------------------------------------
 * Supply and blocks with the break

@@ -3,12 +3,12 @@
 * startup_block.sp  Reference output after a 10 us ramp, start-up drawn
 * ============================================================================
 
-* The core and OTA come from their schematics, so that the rows judge the
-* drawn start-up alone. The sensed rail comes from the bench supply through
-* 1 ohm, without the sensing mirror.
+* The core and OTA come from their extracted layouts (make companions). The
+* sensed rail comes from the bench supply through 1 ohm, without the sensing
+* mirror.
 
-.include build/xschem/ensor_core.spice
-.include build/xschem/ensor_ota.spice
+.include build/extracted/ensor_core.spice
+.include build/extracted/ensor_ota.spice
 
 * ----------------------------------------------------------------------------
 * Supply, 10 us ramp
