@@ -25,9 +25,10 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $*
 
-cosim: build/cosim/ensor_counter.vvp
+# Counter RTL as a Verilator library for d_cosim
+cosim: build/cosim/ensor_counter.so
 
-build/cosim/ensor_counter.vvp: rtl/ensor_counter.sv benches/ensor_counter_cosim.sv scripts/cosim.tcl
+build/cosim/ensor_counter.so: rtl/ensor_counter.sv benches/ensor_counter_cosim.sv scripts/cosim.tcl
 	tclsh scripts/cosim.tcl
 
 # Verilog-A model, compiled to OSDI for ngspice

@@ -48,8 +48,9 @@ rstart  start_source start 50
 * ----------------------------------------------------------------------------
 * Counter
 * ----------------------------------------------------------------------------
-* Bridges switch at one threshold: a band between in_low and in_high gives
-* unknown states, which Verilog takes as extra rising edges.
+* Bridges switch at one threshold, so no input is ever unknown. The
+* Verilator library is two-state and would drop an unknown value, keeping
+* the last known one.
 * Window 2^11 cycles (win_sel 0), limits 1 to 4095.
 
 abridge_in [clock reset_n start 0 0 pulse
@@ -67,7 +68,7 @@ acounter [d_clock d_reset_n d_start d_win1 d_win0 d_pulse
 +        [d_count11 d_count10 d_count9 d_count8 d_count7 d_count6
 +         d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done d_pass d_over]
 +        counter
-.model counter d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ensor_counter.vvp"]
+.model counter d_cosim simulation="$ROOT/build/cosim/ensor_counter.so"
 
 abridge_out [d_count11 d_count10 d_count9 d_count8 d_count7 d_count6
 +            d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_done d_pass d_over]

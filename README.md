@@ -104,7 +104,7 @@ OTA for the start-up) are their schematics there.
 | `signoff/ensor_startup.toml` | start-up of core, OTA and start-up | 18.5 us | ss, 125 C |
 | `signoff/ensor_mirror.toml` | drop and regulation margin | 0.186 V, 49.3 deg | ss |
 
-The model, the counter bench and the flow rows have no bench yet. Runs
+The model, the counter bench and the flow rows had no bench in that run. Runs
 outside CI (crossings, device ratings, sensed current above full scale,
 forced offset, hot drop and the integrator alone) are recorded in
 `doc/runs.rst`, failures included. The rows that are not met, the cases
@@ -158,7 +158,9 @@ itself and checks that the others are on the machine.
 | xschem | netlists of the leaf schematics |
 | Magic 8.3 | layout scripts, extraction inside signoff |
 | KLayout 0.30 | DRC inside signoff, and the layout pictures |
-| Icarus Verilog 13 | the counter inside d_cosim (ivlng) and the reset test |
+| Verilator 5 and g++ | the counter inside d_cosim, built by ngspice's vlnggen script (`make cosim`) |
+| Icarus Verilog 13 | the counter reset test |
+| OpenVAF | the Verilog-A model, compiled for ngspice (`make model`) |
 | Tcl 8.6 with tcllib (Debian `tcl`, `tcllib`) | build scripts and measurements |
 | GNU make (Debian `make`) | targets |
 | signoff | the sign-off of every row and check |
