@@ -57,9 +57,10 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
     parameter real dead_min     = 1.903e-8;   // comparator delay plus reset, fast ramp
     parameter real dead_slope   = 2.382e-8;   // times sqrt(1 uA / copy)
     parameter real holdoff      = 7.885e-7;
-    parameter real t_reset      = 2e-9;       // reset switch against cint
-    parameter real t_comparator = 1e-9;
-    parameter real t_intrinsic  = 3.1e-9;     // dead time of the equations alone
+    parameter real t_reset      = 0.5e-9;     // reset switch against cint
+    parameter real t_comparator = 0.3e-9;
+    parameter real t_step       = 0.5e-9;     // largest step near an event
+    parameter real t_intrinsic  = -3.1e-9;    // period error of the equations alone
 
     real t, dt, vt, runit, r1, r2, r3, n, is1, is2, vos, k;
     real i1, i2, vb, ve, ileg, vcore, vout;
@@ -132,8 +133,13 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
         I(q) <+ ddt(t_comparator * V(q));
 
         // Hold-off ramp, discharged by each reset
-        I(h) <+ V(h) - 1.0 + reset * V(h) * 200.0;
+        I(h) <+ V(h) - 1.0 + reset * V(h) * holdoff / ln(10.0) / 0.1e-9;
         I(h) <+ ddt(holdoff / ln(10.0) * V(h));
+
+        // OSDI gives ngspice no truncation error for these states, so the
+        // step is bounded near each threshold and through each reset.
+        if (V(q) > 1e-3 || V(x) > vth - 0.02 && (enable > 1e-3 || V(h) > 0.85))
+            $bound_step(t_step);
 
         // Pulse on the counter's supply
         I(pulse, vss) <+ (V(pulse, vss) - reset * V(vddd, vss)) / 100.0;
