@@ -142,8 +142,9 @@ fix and its cover.
        20 MHz clock.
      - minor
      - Windows of 2^(11 + win_sel) cycles.
-     - Counter RTL; row ``counts_10ua``. The counter bench case at 20 MHz:
-       not yet, part of the counter bench that is not built.
+     - Counter RTL; row ``counts_10ua``. Row ``logic_bench``: the counter
+       bench runs every window at 20 MHz and at 4 MHz (cases ``w0_20mhz``
+       to ``w3_4mhz``).
    * - 13
      - The quiescent current alone exceeds 10 uA, so counts at 10 uA can't
        be set directly.
@@ -155,8 +156,10 @@ fix and its cover.
      - minor
      - The hold-off sets the rule, so toggles are 1.6 clock periods apart
        at 4 MHz or more.
-     - Not yet (counter bench case at the hold-off rate, part of the
-       counter bench that is not built). The hold-off now caps the rate at
+     - Row ``logic_bench``: the counter bench's hold-off cases run the
+       model at 90 to 500 uA of sink with a 4 MHz clock, count every pulse
+       and check that the count does not fall as the current rises
+       (``holdoff_no_fold_back``). The hold-off caps the circuit's rate at
        1.0 to 1.7 MHz, so toggles are 2.3 clock periods apart or more.
    * - 15
      - A mismatch sample at -40 C that starts in the wrong state settles

@@ -60,12 +60,12 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
     parameter real t_reset      = 0.5e-9;     // reset switch against cint
     parameter real t_comparator = 0.3e-9;
     parameter real t_step       = 0.5e-9;     // largest step near an event
-    parameter real t_intrinsic  = -3.1e-9;    // period error of the equations alone
+    parameter real t_intrinsic  = -1.5e-9;    // period error of the equations alone
 
     real t, dt, vt, runit, r1, r2, r3, n, is1, is2, vos, k;
     real i1, i2, vb, ve, ileg, vcore, vout;
     integer step;
-    real reset, isensed, icopy, dead, set, enable, vth, vlow;
+    real latch, reset, isensed, icopy, dead, set, enable, vth, vlow;
 
     analog begin
         t  = $temperature;
@@ -110,10 +110,15 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
         icopy = copy_ratio * max(isensed, 0.0);
         I(vdd, vss)   <+ icopy;
 
+        // Comparator latch and reset switch. The switch closes only once the
+        // latch has decided, so no partial reset can hold the ramp at vth.
+        latch = 0.5 * (1.0 + tanh((V(q) - 0.5) / 0.05));
+        reset = 0.5 * (1.0 + tanh((V(q) - 0.8) / 0.02));
+
         // Integrator: the copy charges cint, and the reset switch takes both
         // the copy and the charge
-        reset = 0.5 * (1.0 + tanh((V(q) - 0.5) / 0.05));
         I(x) <+ -icopy * (1.0 - reset) + reset * (V(x) - x_reset) * cint / t_reset;
+        I(x) <+ V(x) * 1e-12;
         I(x) <+ ddt(cint * V(x));
 
         // The copy charge lost in the dead time raises the threshold that
@@ -121,14 +126,17 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
         // plus the dead time
         dead = dead_min + dead_slope * sqrt(1e-6 / max(icopy, 1e-9));
         vth  = V(vref, vss) + icopy * (dead - t_intrinsic) / cint;
-        vlow = x_reset + 5e-3;
+        // The release level sits above what the copy adds while the
+        // switch opens, so a large copy current cannot trip the latch again.
+        vlow = x_reset + 1e-3 + icopy * 2e-9 / cint;
 
         // Comparator as a Schmitt trigger from vth down to vlow, enabled
         // once the hold-off has run out
         enable = 0.5 * (1.0 + tanh((V(h) - 0.9) / 2e-3));
-        set    = 0.5 * (1.0 + tanh((V(x) - vth + (vth - vlow) * reset) / 1e-3));
+        set    = 0.5 * (1.0 + tanh((V(x) - vth + (vth - vlow) * latch) / 0.2e-3));
         set    = set * (1.0 - (1.0 - enable)
-                              * 0.5 * (1.0 - tanh((V(q) - 0.2) / 0.05)));
+                              * 0.5 * (1.0 - tanh((V(q) - 0.2) / 0.05)))
+                 * 0.5 * (1.0 + tanh((V(vdda, vss) - vdd_on) / 0.05));
         I(q) <+ V(q) - set;
         I(q) <+ ddt(t_comparator * V(q));
 

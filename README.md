@@ -29,8 +29,9 @@ reads the supply current of the reference as a number.
 ```
 
 The five analog leaf cells are xschem schematics in `xschem/`. The top level
-above them is `spice/ensor.spice`, the counter is `rtl/ensor_counter.sv`, and
-the benches are plain ngspice decks in `benches/`. The core, OTA, start-up
+above them is `spice/ensor.spice`, the counter is `rtl/ensor_counter.sv`, the
+Verilog-A model is `model/ensor.va`, and the benches are plain ngspice decks
+in `benches/`. The core, OTA, start-up
 and mirror are drawn by one Magic Tcl script each in `layout/`, and every
 bench of `signoff/ensor.toml` simulates them from their extracted layouts
 (capacitance only). The integrator stays a schematic with estimated wire
@@ -52,64 +53,49 @@ from the GDS that `make layout` builds.
 
 ## 2 Results
 
-The table below gives every row of the specification that has a bench, with
-the worst figure over the three sign-off corners (tt at 3.3 V and 27 C, ss at
-2.7 V and -40 C, ff at 3.6 V and 125 C). Every figure comes from the
-`signoff run signoff/ensor.toml` of the CI run on commit 1998348 on
-2026-12-23 (`.ci/run` on a clean clone, 37 min in all). In each of its
-benches the core, OTA, start-up and mirror are their extracted layouts
+The table below gives every row of the specification, with the worst figure
+over the three sign-off corners (tt at 3.3 V and 27 C, ss at 2.7 V and -40 C,
+ff at 3.6 V and 125 C) and the netlists that made it. Every figure comes
+from the `signoff run signoff/ensor.toml` of RUN_NAME. Extracted means that
+the core, OTA, start-up and mirror were their extracted layouts
 (capacitance only, the cells written "extracted by Magic" into the run's
-netlist) and the integrator is its schematic with estimated wire loads.
-signoff's own table calls these figures schematic ones. The model does not
-exist yet.
+netlist) and the integrator its schematic with estimated wire loads;
+signoff's own table calls these figures schematic ones. Model means the
+Verilog-A model fitted at that corner and held to those transistors. RTL
+means the counter's SystemVerilog, and layout the counter's routed layout
+from the stock flow.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Temperature coefficient, box method | 60 ppm/C at most | 18.3 ppm/C | ss | met (stretch 35 met) |
-| Output voltage at 27 C | reported | 0.5969 to 0.6019 V | ff, ss | reported |
-| Output spread, sigma over mean, 30 samples | 1.5% at most | 1.36% | ff | met |
-| Line regulation, 2.7 to 3.6 V | 2 mV at most | 0.16 mV | ff | met |
-| PSRR at 10 kHz | 45 dB at least | 63.6 dB | ff | met (stretch 60 met) |
-| Supply current, typical | 40 uA at most | 32.8 uA | tt | met |
-| Start-up after a 10 us ramp, 10 samples at -40 and 125 C | 20 us at most | 18.8 us | ss, 125 C, sample 5 | met |
-| Start-up final value against 0.6 V (project row) | 10% at most | 3.6% | ss, 125 C, sample 8 | met |
-| OTA loop phase margin | 45 deg at least | 54.9 deg | ff | met |
-| Mirror drop at 80 uA (mirror alone) | 0.25 V at most | 0.186 V | ss | met |
-| Regulation loop phase margin (mirror alone) | 45 deg at least | 49.3 deg | ss | met |
-| Count error, quiescent to 80 uA, 10 samples | 15% at most | 14.9% | ff, sample 10 | met |
-| Counts for 10 uA per window | 50 at least | 56.0 | ss | met |
-| Pulse rate at 80 uA | reported | 0.91 to 1.14 MHz | ss, ff | reported |
-| Whole circuit, counter reading the sink, typical | 15% at most | 3.0% | tt | met |
-| Whole circuit, counter reading the sink | 15% at most | 14.1% | ss | met |
-| Counter reset test, unknown outputs | 0 | 0 | Icarus | met |
-| Pulses from the DC operating point (project row) | 3 at least | 6 | tt | met |
-| Pulses with 1.5 kohm from vdds to vss (project row) | 0 | 0 | all | met |
-| vref ripple while counting (project row) | 6 mV at most | 1.0 mV | ff | met |
+RESULTS_TABLE
 
 The count row is met with little to spare. The corner ends alone span
 about 21.6% of reading, most of it the MIM's spread in the kit's bcs and
 wcs sections, and the worst samples are -14.6% at ss and +14.9% at ff
 (`doc/runs.rst`, section 7).
 
-Each drawn block also has a configuration of its own, which in the same CI
-run passed DRC, LVS and extraction and held one short bench on the
-extracted block. The blocks that close the loop in those benches (the OTA
-and start-up for the core, the core and start-up for the OTA, the core and
-OTA for the start-up) are their schematics there.
+Each drawn block also has a configuration of its own, which in the same run
+passed DRC, LVS and extraction and held one short bench on the extracted
+block. The blocks that close the loop in those benches are extracted too
+(`make companions`).
 
-| Configuration | Row | Worst figure | Where |
-|---|---|---|---|
-| `signoff/ensor_core.toml` | temperature coefficient, core alone | 18.3 ppm/C | ss |
-| `signoff/ensor_ota.toml` | OTA phase margin in the core loop | 56.2 deg | ff |
-| `signoff/ensor_startup.toml` | start-up of core, OTA and start-up | 18.5 us | ss, 125 C |
-| `signoff/ensor_mirror.toml` | drop and regulation margin | 0.186 V, 49.3 deg | ss |
+BLOCKS_TABLE
 
-The model, the counter bench and the flow rows had no bench in that run. Runs
-outside CI (crossings, device ratings, sensed current above full scale,
-forced offset, hot drop and the integrator alone) are recorded in
-`doc/runs.rst`, failures included. The rows that are not met, the cases
-still open from those runs and from the design review, and every part not
-built yet are listed with their reasons in `signoff/pending`.
+The planted faults below are [[fault]] entries. Each is a patch in
+`tests/faults/` whose first lines say that it is a deliberate test bug, and
+signoff applies it to a copy of the project and checks that the named check
+fails there.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Q1 and Q2 of the core split 9 and 63 units, in the schematic and the layout alike | `core_q1_nine_units.patch` | row model (the model's error rises to 64 mV), `signoff/ensor.toml` |
+| Integrator feedback MIM CPF drawn 4 um square | `integrator_cpf_small.patch` | row dcstart (no pulse from the DC point at tt), `signoff/ensor.toml` |
+| One R2A unit of the resistor row drawn as an R2B unit | `core_r2_pattern.patch` | LVS of `signoff/ensor_core.toml` |
+| The counter's pass flag without its count-above-zero term | `pass_without_count.patch` | row logic_bench (case `zero_sensor_off`), `signoff/ensor.toml` |
+
+Runs outside CI (crossings, device ratings, sensed current above full
+scale, forced offset, hot drop and the integrator alone) are recorded in
+`doc/runs.rst`, failures included. The cases still open from those runs and
+from the design reviews are listed with their reasons in `signoff/pending`.
+The datasheet is `doc/datasheet.rst`.
 
 ## 3 Use
 
@@ -131,6 +117,19 @@ make test
 
 One bench at one corner runs with `make sim BENCH=count CORNER=ss_m40C_2v7`.
 
+`make model` compiles the Verilog-A model `model/ensor.va` with OpenVAF. The
+bench model of `signoff/ensor.toml` (`scripts/model.tcl`) fits it at each
+corner from runs of the drawn blocks there and holds it to the transistors.
+`make cosim` builds the counter RTL into a Verilator library for ngspice's
+d_cosim, which the function bench and the counter bench (`counter_bench`,
+the counter around the model, `scripts/counter_bench.tcl`) load.
+
+`make datasheet` runs the model bench at tt, sweeps the model over 0 to
+0.7 mA of sensed current (`make model-records`), writes the datasheet's
+tables from the last `signoff run signoff/ensor.toml` in
+`build/signoff/ensor` (`RUN="..."` names that run in them), and redraws the
+plots (`make plots MODEL=1`).
+
 `make flow` takes the counter through the kit's stock OpenROAD flow
 (`flow/config.mk` and `flow/ensor_counter.sdc`) into `build/flow`, then
 prints the setup and hold slack at the slow and fast Liberty corners and the
@@ -151,6 +150,8 @@ recorded in `doc/runs.rst`.
 | `make runs` | all of the above |
 | `make layout`, `make pictures` | GDS of the drawn blocks, and their pictures |
 | `make plots` | datasheet plots in `doc/img` from bench runs at the sign-off corners (`MODEL=1` adds the model's rate sweep) |
+| `make model-records` | the model's pulse rate over 0 to 0.7 mA of sensed current, fitted at tt, into `build/model/rate_sweep.dat` |
+| `make datasheet` | tables of `doc/datasheet.rst` from the last sign-off run, the model records and the plots |
 | `make nodesets` | operating-point guesses for the DC and AC benches, regenerated after a circuit change |
 
 ## 4 Tools
