@@ -36,6 +36,28 @@ was ever seen, the toggle register stayed unknown and the count read 0.
 The reset test now starts every input unknown and then asserts reset, as a
 power-up does.
 
+1.4 Verilator library named after nothing
+-----------------------------------------
+
+ngspice's vlnggen names its library after a ``.v`` source only, so with the
+counter's ``.sv`` files it wrote a file called ``.so``, and it exits 0 when
+Verilator fails. ``scripts/cosim.tcl`` renames the library, and fails on an
+error in the build log or a missing library.
+
+1.5 Model run on a second thread
+--------------------------------
+
+The counter bench's ngspice ran the OSDI model on a second thread at full
+load. The deck now sets one thread before the circuit is read, as signoff's
+own runs do.
+
+1.6 Counter bench judged by the counter's own flag
+--------------------------------------------------
+
+The bench first derived the expected pass flag from the counter's ``over``
+output, so a wrong ``over`` would have passed unseen. It now uses the
+saturation that the bench counts from the pulses, and a unit test covers it.
+
 2 Reference
 ===========
 
@@ -442,21 +464,46 @@ Benches start the model from a supply ramp, as they do the circuit.
 --------------------------------
 
 A comparator time constant set from the measured dead time gave a period
-that moved by 5 to 10 ns with the time step, because the release level and
-the discharge overlapped. The dead time is now a charge: the threshold is
-raised by the copy current times the dead time over the capacitor, the
-reset is fast (2 ns) and releases 5 mV above the reset level, and the
-equations' own 3.1 ns are taken off.
+that moved with the time step, because the release level and the discharge
+overlapped. The dead time is now a charge: the threshold is raised by the
+copy current times the dead time over the capacitor, the reset is fast
+(0.5 ns), and the equations' own period error (-1.5 ns, from the release
+level) is taken off. The period then follows cint (vref - x_reset) / icopy
+plus the dead time within 0.5 ns at 1.3 uA and 7 ns at 0.35 uA.
 
-7.3 Hold-off cut short by a soft enable
----------------------------------------
+7.3 Period set by the time step
+-------------------------------
+
+The counter bench, which steps up to 100 ns, read 20% fewer pulses than a
+run at 1 ns steps, and the rate fell with current above the cap. ngspice
+gets no truncation error from an OSDI model's internal states, so nothing
+shortened the step at the comparator's threshold or through a reset. The
+model now bounds the step to 0.5 ns near each threshold and through each
+reset (``$bound_step``), and the period no longer depends on the step.
+
+7.4 Hold-off cut short
+----------------------
 
 An enable 20 mV wide on the hold-off ramp let the comparator start when
 the ramp was at 0.88, not 0.9, so the capped rate was 1.37 MHz against the
-circuit's 1.26 MHz. The enable is now 2 mV wide, and the model's cap is
-1.26 MHz at tt (``make model-records``).
+circuit's 1.26 MHz. The enable is now 2 mV wide, and the ramp is emptied
+within 0.1 ns of each reset, so the cap no longer depends on the pulse
+width.
 
-7.4 No pulse above 0.35 mA
+7.5 Partial reset held the ramp at the threshold
+------------------------------------------------
+
+With the switch driven by the same smooth function as the latch, a latch
+state of 0.27 left a switch current equal to a 0.35 uA copy, and the ramp
+waited 120 ns at vth. At 500 uA sensed the copy then lifted the ramp past
+the release level while the switch opened, and the output chattered. The
+switch now closes only above a latch state of 0.8, the release level sits
+1 mV plus 2 ns of copy above the reset level, and the comparator is held
+off without supply, which also gives the supply ramp a clean operating
+point. The counter bench's hold-off cases read 653 counts from 90 to
+500 uA of sink.
+
+7.6 No pulse above 0.35 mA
 --------------------------
 
 At a copy current above about 7 uA the reset switch of the model could not
@@ -464,7 +511,7 @@ pull the ramp below its release level against the copy, and the rate fell
 to zero. The switch now takes the copy current as well, as the circuit's
 switch does.
 
-7.5 Supply step at a corner temperature
+7.7 Supply step at a corner temperature
 ---------------------------------------
 
 The model bench first stepped the supply at the corner's temperature,
@@ -472,7 +519,7 @@ where the 27 C nodesets do not hold, and ngspice fell back to a transient
 operating point at ss and ff. The script fails on that note. The supply
 step now runs at 27 C after the temperature sweeps.
 
-7.6 Residual at the hot end
+7.8 Residual at the hot end
 ---------------------------
 
 With the diode law, the resistor curve, the OTA offset and the leg ratio
