@@ -16,9 +16,10 @@ every case still open stands in ``signoff/pending``. A run through
 ``signoff/ensor.toml`` (the count, overrange and short runs) simulates the
 core, OTA, start-up and mirror from their extracted layouts. A run through
 a block's own configuration (``signoff/ensor_core.toml`` and the others,
-and the ``runs/crossings_*.toml`` that include them) simulates that block
-extracted and the blocks that close its loop from their schematics. The
-integrator is always its schematic.
+and the ``runs/crossings_*.toml`` that include them) simulated that block
+extracted and the blocks that close its loop from their schematics until
+commit 9e1a72d, and from their extracted layouts since. The integrator is
+always its schematic.
 
 Every run of sections 2 to 6 was made on 2026-12-23 from commit 54471df,
 whose circuits are those of commit d5fb19f, and the run of section 8 the
@@ -97,6 +98,12 @@ blocks extracted, settled there in 19.3 us (``signoff sim
 runs/crossings_integrator.toml startup --at temp=-40``, the same day and
 commit). The drop at ss, 125 C and 2.7 V misses its limit
 (design note 3.4). Both are listed in ``signoff/pending``.
+
+The start-up row was run again on 2026-12-23 from commit 9e1a72d, with the
+core and OTA now extracted as well (``make companions``), over the same six
+corners in the order of the table: 16.5, 16.4, 12.6, 13.3 and 14.3 us and
+again no settling at -40 C, and 16.2, 18.5, 11.9, 13.6, 15.4 and 14.7 us at
+125 C. The other rows were not run again.
 
 3 Device ratings
 ================
