@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim model model-records layout pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
-        integrator-rate plots flow
+        integrator-rate lockout plots flow
 
 # Whole circuit at typical
 all: netlists cosim
@@ -83,7 +83,7 @@ plots: netlists layout
 CROSSINGS := ss_m40C_3v6,ss_125C_2v7,ff_m40C_3v6,ff_125C_2v7,ss_m40C_2v7_bcs,ff_125C_3v6_wcs
 RUNS      := build/runs
 
-runs: crossings drop-hot startup-offset overrange ratings integrator-rate
+runs: crossings drop-hot startup-offset overrange ratings integrator-rate lockout
 
 # Each block's shortest bench at the crossings of the ranges, one target a
 # block, so that make -k runs every block past a failing one
@@ -121,6 +121,12 @@ overrange: netlists cosim layout
 integrator-rate: netlists
 	signoff sim runs/integrator.toml integrator_rate --at copy=1.6e-6,0.24e-6,4e-6 \
 	    --out $(RUNS)/integrator_rate -j 2
+
+# Sink past the rail lockout from 20 to 30 us, and pulses that no
+# comparator decision made, at start-up and around the sink
+lockout: netlists cosim layout
+	signoff sim runs/lockout.toml lockout --corner tt_27C_3v3,ss_m40C_2v7,ff_125C_3v6 \
+	    --out $(RUNS)/lockout -j 2
 
 # Terminal voltages of every hv MOS at ff and 3.6 V, on the schematics. The
 # node list is written first from the same netlists that the run simulates.

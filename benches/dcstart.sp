@@ -6,6 +6,8 @@
 .include spice/ensor.spice
 .include benches/nodesets_corner.spice
 
+.param sink = 0
+
 * ----------------------------------------------------------------------------
 * Supplies, steady
 * ----------------------------------------------------------------------------
@@ -25,6 +27,9 @@ xdut  vdd vdda vddd 0 vref vdds pulse ensor
 cvref   vref  0  1p
 cpulse  pulse 0  5f
 
+* Bench sink on the sensed rail, none for the row (67 uA gives 80 uA sensed)
+isink   vdds  0  {sink}
+
 * ----------------------------------------------------------------------------
 * Transient from the operating point
 * ----------------------------------------------------------------------------
@@ -40,11 +45,12 @@ cpulse  pulse 0  5f
 alterparam npn13g2 selft=0
 reset
 optran 1 1 1 1n 10n 0
-save pulse
+save pulse xdut.xloop.xintegrator.h xdut.xloop.xintegrator.rst xdut.xloop.xintegrator.en
 tran 10n 40u
 set wr_singlescale
 set wr_vecnames
 wrdata dcstart.dat v(pulse)
+wrdata dcstart_nodes.dat v(xdut.xloop.xintegrator.h) v(xdut.xloop.xintegrator.rst) v(xdut.xloop.xintegrator.en)
 .endc
 
 .end
