@@ -232,7 +232,7 @@ C {lab_pin.sym} 4420 -230 0 1 {name=l279 lab=pulseb}
 C {lab_pin.sym} 4380 -200 0 0 {name=l280 lab=rst}
 C {lab_pin.sym} 4420 -170 0 1 {name=l281 lab=g7}
 C {lab_pin.sym} 4420 -200 0 1 {name=l282 lab=vss}
-T {pulseb = nand(rst, lko), held high in lockout} 4490 -212 0 0 0.18 0.18 {}
+T {pulseb = nand(rst, lkb), held high in lockout} 4490 -212 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -60 0 0 {name=MO1P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 -90 0 1 {name=l283 lab=vddd}
 C {lab_pin.sym} 4380 -60 0 0 {name=l284 lab=rst}
@@ -280,13 +280,13 @@ C {lab_pin.sym} 5000 530 0 1 {name=l306 lab=vss}
 T {wire estimate} 5090 488 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4400 360 0 0 {name=MO1M l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 330 0 1 {name=l307 lab=g7}
-C {lab_pin.sym} 4380 360 0 0 {name=l308 lab=lko}
+C {lab_pin.sym} 4380 360 0 0 {name=l308 lab=lkb}
 C {lab_pin.sym} 4420 390 0 1 {name=l309 lab=vss}
 C {lab_pin.sym} 4420 360 0 1 {name=l310 lab=vss}
-T {series with MO1N, lko gates the output} 4490 348 0 0 0.18 0.18 {}
+T {series with MO1N, lkb gates the output} 4490 348 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4400 500 0 0 {name=MO1Q l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 470 0 1 {name=l311 lab=vddd}
-C {lab_pin.sym} 4380 500 0 0 {name=l312 lab=lko}
+C {lab_pin.sym} 4380 500 0 0 {name=l312 lab=lkb}
 C {lab_pin.sym} 4420 530 0 1 {name=l313 lab=pulseb}
 C {lab_pin.sym} 4420 500 0 1 {name=l314 lab=vddd}
 T {same as MO1P} 4490 488 0 0 0.18 0.18 {}
@@ -296,12 +296,12 @@ C {lab_pin.sym} 2580 -200 0 0 {name=l902 lab=n1}
 C {lab_pin.sym} 2620 -170 0 1 {name=l903 lab=s}
 C {lab_pin.sym} 2620 -200 0 1 {name=l904 lab=vlg}
 T {fires s while the comparator is high} 2690 -212 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -60 0 0 {name=MSL l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -60 0 0 {name=MSL l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -90 0 1 {name=l905 lab=vlg}
 C {lab_pin.sym} 2580 -60 0 0 {name=l906 lab=lkb}
 C {lab_pin.sym} 2620 -30 0 1 {name=l907 lab=s}
 C {lab_pin.sym} 2620 -60 0 1 {name=l908 lab=vlg}
-T {lockout holds the reset on, long so that it lets s fall while lkb is still below the MLGP threshold} 2690 -72 0 0 0.18 0.18 {}
+T {lockout holds the reset on} 2690 -72 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2600 80 0 0 {name=MSD l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 50 0 1 {name=l909 lab=s}
 C {lab_pin.sym} 2580 80 0 0 {name=l910 lab=vbn}
@@ -412,27 +412,3 @@ C {sg13g2_pr/cap_cmim.sym} 3200 500 0 0 {name=CH w=14u l=14u m=1 model=cap_cmim 
 C {lab_pin.sym} 3200 470 0 1 {name=l995 lab=h}
 C {lab_pin.sym} 3200 530 0 1 {name=l996 lab=vss}
 T {576 to 985 ns from empty to the MHN threshold over the corners, rate cap 1.0 to 1.7 MHz} 3290 488 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 780 0 0 {name=MLGP l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 750 0 1 {name=l1001 lab=vlg}
-C {lab_pin.sym} 3780 780 0 0 {name=l1002 lab=lkb}
-C {lab_pin.sym} 3820 810 0 1 {name=l1003 lab=lkp}
-C {lab_pin.sym} 3820 780 0 1 {name=l1004 lab=vlg}
-T {strong against MLGN, gates the output before MSL holds the reset} 3890 768 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 920 0 0 {name=MLGN l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 890 0 1 {name=l1005 lab=lkp}
-C {lab_pin.sym} 3780 920 0 0 {name=l1006 lab=lkb}
-C {lab_pin.sym} 3820 950 0 1 {name=l1007 lab=vss}
-C {lab_pin.sym} 3820 920 0 1 {name=l1008 lab=vss}
-T {lkp = not lkb, switching close to vlg} 3890 908 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3800 1060 0 0 {name=MLOP l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 1030 0 1 {name=l1009 lab=vlg}
-C {lab_pin.sym} 3780 1060 0 0 {name=l1010 lab=lkp}
-C {lab_pin.sym} 3820 1090 0 1 {name=l1011 lab=lko}
-C {lab_pin.sym} 3820 1060 0 1 {name=l1012 lab=vlg}
-T {lko = not lkp, long so that lko rises after rst has fallen} 3890 1048 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 1200 0 0 {name=MLON l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 1170 0 1 {name=l1013 lab=lko}
-C {lab_pin.sym} 3780 1200 0 0 {name=l1014 lab=lkp}
-C {lab_pin.sym} 3820 1230 0 1 {name=l1015 lab=vss}
-C {lab_pin.sym} 3820 1200 0 1 {name=l1016 lab=vss}
-T {lko falls at once in lockout} 3890 1188 0 0 0.18 0.18 {}
