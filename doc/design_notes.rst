@@ -225,12 +225,19 @@ a Q1 unit, so the 1 uA source stays until that run is understood.
 -------------------------------
 
 Finding 8 put the weakest sense device at ff, 125 C and 2.7 V, where the
-drawn mirror drops 0.198 V (``make drop-hot``). The crossing run found ss,
-125 C and 2.7 V weaker still, at 0.281 V against 0.25 V. A lower sense-gate
-bias or wider units would lower it, but the quiescent drop falls with it,
-and the regulation offset then takes a larger share of the reading at the
-quiescent end, where the count row has less than 0.2% left at ff. The case
-is listed in ``signoff/pending``.
+drawn mirror dropped 0.198 V (``make drop-hot``). The crossing run found ss,
+125 C and 2.7 V weaker still, at 0.281 V against 0.25 V. The sense gate sat
+at 1.07 V there, a sense Vsg of 1.63 V against an effective threshold near
+0.49 V, and the regulation amplifier's M12 had 76 mV across it at 80 uA.
+The sense-gate diode MG is now twice as wide (2 um by 8 um, in the
+schematic and the layout), which lowers the gate by about 0.1 V. The drop
+is then 0.224 V at ss, 125 C, 2.7 V and 0.171 V at ff, 125 C, 2.7 V, the
+regulation margin at ss rises from 49.3 to 54.0 deg, and the worst count
+sample at ff falls from 14.90% to 14.77%. The committed operating-point
+guesses found a wrong DC point with the new gate (dcstart read no pulse at
+tt), so they were written again with ``make nodesets``. A width of 4 um
+would give 0.198 V and 8 um 0.183 V, with the sense Vgs at 3.02 V at
+3.6 V; 2 um keeps it at 2.81 V.
 
 4 Integrator
 ============
@@ -341,6 +348,27 @@ integrator-rate`` gives 37 to 40 ns at 1.6 uA and 65 to 72 ns at the
 quiescent copy current over the sign-off corners. It also
 pushes ``out2`` to -0.72 V for about 0.6 ns at each reset, which the
 device-rating run shows (``make ratings``).
+
+4.11 Lockout pulse and hold-off at DC
+-------------------------------------
+
+``make lockout`` runs the whole circuit with a 0.4 mA sink from 20 to 30 us.
+The output NAND and the lockout hold MSL both took ``lkb``, and the NAND
+enabled the output from about 0.5 V while MSL held the reset until ``lkb``
+came within a PMOS threshold of vlg. So every start-up release made one
+pulse, the lockout release made one at tt, and a slow entry at ff made one
+of 2.2 us. A buffer with ordered thresholds (``lko`` from MLGP, MLGN, MLOP
+and MLON, MSL at 2 um) removed every one of them, and the count, dcstart,
+leak and function rows and the integrator's dead time held. It was not
+kept: with it the whole circuit had no Newton point at ss in the line and
+psrr benches, and ``make nodesets`` failed there, because the first
+inverter rests near its own threshold at DC.
+
+Driving MHD from a restored reset (finding 31) held ``h`` at vlg at DC on
+the integrator alone up to 3 uA of copy, where it had lost its solution
+near 1.7 uA before. The whole circuit then rested at its DC point with no
+pulse at tt (row dcstart), because the start-up nudge at ``rst`` no longer
+grew, so it was not kept either. Both cases stay listed.
 
 5 Benches
 =========

@@ -23,8 +23,8 @@ a MIM instead of a hysteresis current, hold-off from a ramp), and findings
 and the loop as built, with block runs of the integrator alone. That
 reviewer did not run the whole circuit, mismatch or the crossings. A finding is covered when the row, bench or
 run named in the last column exists and runs in CI or as a recorded make
-target (``doc/runs.rst``). "Not yet" means that nothing covers it so far,
-and the item then stands in ``signoff/pending``.
+target (``doc/runs.rst``). A finding that is covered but not mended stands
+in ``signoff/pending``.
 
 2 Findings
 ==========
@@ -260,8 +260,12 @@ fix and its cover.
      - One extra pulse appears when the lockout releases, because lkb rises
        before rst falls.
      - minor
-     - None yet; it falls before any count window.
-     - Not yet, listed as ``lockout_pulse``.
+     - None kept. A buffered lockout with ordered thresholds removed the
+       pulse but left the whole circuit with no Newton point at ss (design
+       note 4.11). The pulse falls before any count window.
+     - ``make lockout`` shows one extra pulse at every start-up release
+       and at the lockout release at tt, and two at ff; listed as
+       ``lockout_pulse``.
    * - 28
      - MPL sees 3.6 V gate to source when vdds is shorted and 3.5 V gate to
        drain at ff; M1 sees 3.6 V gate to bulk after each reset.

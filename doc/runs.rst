@@ -216,9 +216,13 @@ the false state near 0.25 V.
 6 Drop at ff, hot, low supply
 =============================
 
-``make drop-hot`` runs the drawn mirror at ff, 125 C and 2.7 V. It drops
+``make drop-hot`` runs the drawn mirror at ff, 125 C and 2.7 V. It dropped
 0.198 V at 80 uA against 0.25 V, with the copy ratio at 0.0200. The
-crossing run of section 2 found ss at 125 C and 2.7 V weaker still.
+crossing run of section 2 found ss at 125 C and 2.7 V weaker still. With
+the sense-gate diode MG at 2 um (design note 3.4), the crossing run of
+2026-12-23 gives 0.081, 0.224, 0.070, 0.171, 0.153 and 0.107 V over the six
+corners of section 2 in their order, so the drop at ff, 125 C, 2.7 V is now
+0.171 V.
 
 7 Count over mismatch
 =====================
@@ -244,7 +248,9 @@ the larger of the quiescent point and the 80 uA point.
 The corner ends alone span about 21.6%, most of it the MIM's +/-10% in the
 bcs and wcs sections. Sample 10 is the worst at both ends, and the gain is
 centred within 0.2% between them, so the row is met with about 0.1 and
-0.4% to spare.
+0.4% to spare. With MG at 2 um (design note 3.4) the same runs give +7.06
+to +14.77% at ff and -11.01 to -14.59% at ss, sample 10 again the worst,
+with the nominal errors unchanged.
 
 8 Integrator alone
 ==================
@@ -328,3 +334,66 @@ scale exceeds the 25 ns budget, and at the quiescent copy current the
 slower ramp makes it 65 to 72 ns, about 1% of reading. The hold-off node
 ``h`` reaches 3.14 V at ff, 0.16 V below the gate rating of MHN. The target
 took 9 min 18 s of CPU time.
+
+9 Lockout entry and release
+===========================
+
+``make lockout`` runs the whole circuit (four drawn blocks extracted) from
+the 10 us supply ramp with a 0.4 mA sink on vdds from 20 to 30 us, past the
+lockout at every corner. A pulse that rises while ``en`` is low is one that
+the lockout made. The runs of 2026-12-23 on the integrator as it stands
+give the figures below. The buffered lockout of design note 4.11 gave zero
+in every cell and was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Pulses made by the lockout
+     - tt, 27 C, 3.3 V
+     - ss, -40 C, 2.7 V
+     - ff, 125 C, 3.6 V
+   * - At the start-up release
+     - 1 (26 ns)
+     - 1 (14 ns)
+     - 1 (62 ns)
+   * - Around the sink
+     - 1 (55 ns, at release)
+     - 0
+     - 2 (91 ns at release, 2.2 us on entry)
+
+10 Model over the whole range
+=============================
+
+``make model-records`` fits the model at tt with the model bench, then runs
+it alone at 19 sink currents. The run of 2026-12-23 on commit 0752796, with
+the mirror as it was before design note 3.4's change, gives the rates
+below. The model has no rail lockout, so above about 0.35 mA at tt it keeps
+the capped rate where the circuit gives none (section 4). These figures
+come from the model only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Sensed current, uA
+     - Rate, MHz
+     - Note
+   * - 17.3 (quiescent)
+     - 0.215
+     -
+   * - 37.3
+     - 0.458
+     -
+   * - 62.3
+     - 0.757
+     -
+   * - 80.3
+     - 0.969
+     - full scale
+   * - 97.3
+     - 1.167
+     -
+   * - 117.3 to 700.3
+     - 1.274
+     - capped by the hold-off
