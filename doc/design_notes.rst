@@ -239,6 +239,11 @@ tt), so they were written again with ``make nodesets``. A width of 4 um
 would give 0.198 V and 8 um 0.183 V, with the sense Vgs at 3.02 V at
 3.6 V; 2 um keeps it at 2.81 V.
 
+The change was not kept. In the CI run of commit f8e09d8 two of the 60
+start-up runs (tt, -40 C, sample 6, and one more) stopped with "timestep
+too small" in an npn13G2 of the core, so the row startup could not be
+judged. The diode is back at 1 um, and the case is listed again.
+
 4 Integrator
 ============
 

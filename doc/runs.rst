@@ -219,10 +219,9 @@ the false state near 0.25 V.
 ``make drop-hot`` runs the drawn mirror at ff, 125 C and 2.7 V. It dropped
 0.198 V at 80 uA against 0.25 V, with the copy ratio at 0.0200. The
 crossing run of section 2 found ss at 125 C and 2.7 V weaker still. With
-the sense-gate diode MG at 2 um (design note 3.4), the crossing run of
-2026-12-23 gives 0.081, 0.224, 0.070, 0.171, 0.153 and 0.107 V over the six
-corners of section 2 in their order, so the drop at ff, 125 C, 2.7 V is now
-0.171 V.
+the sense-gate diode MG at 2 um (design note 3.4, not kept), the crossing
+run of 2026-12-23 gave 0.081, 0.224, 0.070, 0.171, 0.153 and 0.107 V over the six
+corners of section 2 in their order.
 
 7 Count over mismatch
 =====================
@@ -248,7 +247,7 @@ the larger of the quiescent point and the 80 uA point.
 The corner ends alone span about 21.6%, most of it the MIM's +/-10% in the
 bcs and wcs sections. Sample 10 is the worst at both ends, and the gain is
 centred within 0.2% between them, so the row is met with about 0.1 and
-0.4% to spare. With MG at 2 um (design note 3.4) the same runs give +7.06
+0.4% to spare. With MG at 2 um (design note 3.4, not kept) the same runs gave +7.06
 to +14.77% at ff and -11.01 to -14.59% at ss, sample 10 again the worst,
 with the nominal errors unchanged.
 
