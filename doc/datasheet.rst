@@ -184,10 +184,9 @@ mirror are their extracted layouts and the integrator is its schematic;
 model means the Verilog-A model of section 7 against those transistors.
 signoff's own table labels all of these figures schematic.
 
-The generated table is not included yet: in the CI run of commit f8e09d8
-the start-up row gave no value in 2 of its 60 runs (design note 3.4), so
-the generator stopped. The figures of every row stand in the README's
-results, section 2.
+The table below comes from the CI run of commit c1ad696 on 2026-12-23.
+
+.. include:: datasheet_values.rst
 
 The counter's layout from the kit's stock OpenROAD flow has the figures
 below, from the bench ``flow`` of the same run, at the 20 MHz test clock
