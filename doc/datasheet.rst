@@ -229,7 +229,8 @@ test removes.
 
 The curves below come from ``make plots``, which runs the benches through
 ``signoff sim`` on the extracted blocks and plots them with gnuplot. They
-were drawn on 2026-12-23 from commit a622032.
+were drawn on 2026-12-23 from commit a622032, and ``make plots MODEL=1``
+on commit 76ad646 drew them again unchanged.
 
 .. figure:: img/plot_tc.png
    :width: 90%

@@ -365,9 +365,10 @@ in every cell and was not kept.
 =============================
 
 ``make model-records`` fits the model at tt with the model bench, then runs
-it alone at 19 sink currents. The run of 2026-12-23 on commit 0752796, with
-the mirror as it was before design note 3.4's change, gives the rates
-below. The model has no rail lockout, so above about 0.35 mA at tt it keeps
+it alone at 19 sink currents. The runs of 2026-12-23 on commit 0752796 and
+again on commit 76ad646 gave the same rates, below, and the fit at tt in
+the CI run of commit c1ad696 gave the model's default parameters to four
+digits. The model has no rail lockout, so above about 0.35 mA at tt it keeps
 the capped rate where the circuit gives none (section 4). These figures
 come from the model only.
 
