@@ -244,6 +244,28 @@ start-up runs (tt, -40 C, sample 6, and one more) stopped with "timestep
 too small" in an npn13G2 of the core, so the row startup could not be
 judged. The diode is back at 1 um, and the case is listed again.
 
+The start-up stops were traced on 2026-12-23 by running the start-up row
+at tt, -40 C with the 2 um diode again: samples 6 and 10 stopped at 4.41
+and 4.45 us in X184, the first of the eight Q1 units of the extracted core,
+while vdd was at 1.45 V on its ramp. The sense array was still off, so the
+core, OTA and start-up had no supply (``vb`` near 60 uV), and the unbiased
+integrator on vdda made a comparator edge at that moment. The same sample
+with the 1 um diode, or with a 2 ns largest step, ran through the edge. The
+stop is a convergence failure of that unit under the simulator's step
+control and not a state of the circuit. The start-up deck reads no
+operating-point guesses.
+
+A diode of 1.5 um by 8 um was tried next. It gave 0.242 V at ss, 125 C and
+2.7 V (crossings, extracted mirror), with the sense gate at 0.85 to
+1.03 V and a sense Vgs of at most 2.74 V at 3.6 V. ``signoff run
+signoff/ensor_mirror.toml`` passed (drop 0.163 V and reg_pm 52.4 deg at
+ss), the start-up row met all 60 runs (18.74 us worst), ``make nodesets``
+solved every corner, line, psrr and dcstart held with no fallback, and the
+count row at ff met at 13.38% over its ten samples. Count sample 3 at ss,
+-40 C stopped at 78.9 us with "timestep too small" in X184 again, with the
+core fully biased. The same run with a 10 ns largest step ran to the end
+(13.53%).
+
 4 Integrator
 ============
 
@@ -375,6 +397,169 @@ near 1.7 uA before. The whole circuit then rested at its DC point with no
 pulse at tt (row dcstart), because the start-up nudge at ``rst`` no longer
 grew, so it was not kept either. Both cases stay listed.
 
+Two more attempts on each case were run on 2026-12-23. The output NAND
+enables at about 0.5 V of ``lkb``, while MSL lets the reset go only near
+vlg less a PMOS threshold, so no sizing of gates on vddd can order them. A
+replica gate orders them by current density instead. MLR (hv PMOS 4u/0.4u,
+on ``lkb`` like MSL) pulls a node ``lkh`` up from vlg against a small sink
+MLS on vbn, and the output NAND takes ``lko``, the inverse of ``lkh``. The
+replica switches at about 1/30 of MSL's current density, so it gates the
+output first on entry and enables it last on release. At DC ``lkh`` rests
+at vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - Lockout replica with MLS at 1u/8u (0.25 uA)
+     - ``make lockout``: no pulse made by the lockout at tt, ss or ff; the
+       line bench at ss lost Newton from 3.4 V until ``lkh`` and ``lko``
+       had guesses, because ``make nodesets`` writes guesses only for nodes
+       already in ``benches/nodesets_27c.spice`` (the buffered lockout
+       above probably failed for the same reason); dcstart 0 pulses at tt,
+       so it was dropped
+   * - Lockout replica with MLS at 0.3u/2u, which puts 0.6 um2 of gate on
+       vbn instead of 8 um2
+     - dcstart 6 pulses at tt; carried into the combined run below
+   * - MHD at 1u/2u, 1/27 of the switch MSW
+     - dcstart at tt rested at its DC point for 40 us with ``h`` at
+       2.07 V, as in the first attempt; dropped
+   * - MHD at 0.3u/0.45u, 1/20 of MSW
+     - on the integrator alone at tt ``h`` stays within 65 mV of vlg at
+       1.6 uA of copy and the point holds to 6 uA (it was lost near 2.4 uA);
+       CH is no longer emptied in each reset, so the hold-off at 1.6 uA
+       falls from 983 to 748 ns at ss and the rate cap rises by 3 to 6%
+
+The second lockout replica and the narrow MHD together met count (nominal
+at three corners, and ten samples at ss and ff, worst +14.90% at ff),
+vref_ripple, leak, psrr and line at ss by Newton, function at tt (3.00%)
+and ``make lockout`` with no extra pulse at any corner, and dcstart gave 6,
+6 and 8 pulses from the committed guesses with the two new nodes added.
+After ``make nodesets`` wrote the guesses again, dcstart at ss gave no
+pulse. The two ss runs started from the same DC point to four digits, so
+the change was not kept (note 5.9).
+
+4.12 Devices above the gate rating
+----------------------------------
+
+At each reset ``n1`` falls by about 2.4 V while ``out2`` is near 1 V, and
+CPF is most of the capacitance on ``out2``, so ``out2`` is driven below
+ground until the MSC drain junction conducts at about -0.7 V and MPU pulls
+it back within 0.3 ns. Three attempts were made on 2026-12-23 against the
+list of ``make ratings`` (schematic, ff, 125 C, 3.6 V), and none was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - Shunt MIM of 6 um by 6 um from ``out2`` to vss
+     - integrator alone at ff and 1.6 uA: ``out2`` falls to -0.35 V instead
+       of -0.71 V, and the dead time grows from 40.4 to 43.9 ns, because
+       ``out2`` slews into the extra load; dropped before the whole circuit
+       was run
+   * - Clamp MKC (hv NMOS 4u/0.45u, gate at vbn, source at vlg) on
+       ``out2``, with MSC, MK[3:0] and MPU folded to two fingers to keep
+       the node's capacitance
+     - 6 devices above 3.3 V instead of 14, largest gate-source 3.13 V;
+       count at the three corners without mismatch -3.5, -11.8 and +9.8%,
+       leak 0 pulses, psrr 67.1 dB and line 0.05 mV at ss; dcstart gave 0
+       pulses at tt (6 and 8 at ss and ff), and the dead time at the
+       quiescent copy current grew by 0.2 ns, so it was dropped
+   * - Cascode MLC (hv PMOS 2u/1u, gate at ``pr``) under the lockout PMOS
+       MPL
+     - MPL leaves the list (1.20 V at most), 13 devices; leak 0 pulses;
+       dcstart gave 0 pulses at tt, so it was dropped
+
+With the clamp, the whole circuit at tt left its DC point and gave 6
+pulses when only the order of the devices in the netlist changed, and 0 in
+the order that signoff writes. The clamp alone and the folds alone each
+gave 6. So the dcstart row at tt is decided by the numerical noise of the
+first steps, and a change near ``out2`` can move it either way (note 5.9).
+No attempt was made on the start-up and mirror devices, whose gate-drain
+voltages are 3.36 to 3.42 V.
+
+4.13 Rate droop above the cap
+-----------------------------
+
+The integrator alone at ss gives 1.0118 MHz at 4 uA of copy and 1.0082 MHz
+at 8 uA, a fall of 0.35%. While the comparator waits for its enable,
+``iin`` climbs above the threshold in proportion to the current (1.34 V at
+4 uA, 2.69 V at 8 uA), and MSW needs 2.7 or 7.5 ns to bring it back. CPF
+ties ``n1`` to ``out2``, so the reset ends only when the comparator falls,
+and the hold-off ramp starts later. Two attempts were made on 2026-12-23 on
+the integrator alone, and neither was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - MG1D from 1 um to 4 um with two fingers
+     - periods 992.7 and 997.3 ns at 4 and 8 uA, no better, because
+       ``n1`` still waits for ``out2``
+   * - MSW from 6 um to 12 um
+     - droop from 3.5 to 2.0 ns of period, but the full-scale period grew
+       by 5.7 ns at ss and 8.2 ns at ff, and the reset level fell from -1.6
+       to -4.1 mV from charge injection
+
+In the whole circuit at ss, -40 C and 2.7 V the plateau is short: the count
+bench gives 0.938 MHz at 0.1 mA of sink, no pulse from 70 to 80 us at
+0.15 mA with ``vref`` down to 0.48 V, and an erratic 0.66 MHz at 0.2 mA with
+``vref`` collapsed. That fall belongs to ``overrange_band`` (note 4.14).
+
+4.14 Lockout after the copy has failed
+--------------------------------------
+
+A DC sweep of the extracted mirror alone, with ``iout`` at 0.6 V, set the
+sensed current where the copy falls 2% low against the current where a
+lone MPL-sized device passes the 0.25 uA that trips the lockout (runs of
+2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - Corner
+     - Drop at 80 uA
+     - Copy 2% low
+     - Lockout trips
+   * - ss, -40 C, 2.7 V
+     - 0.186 V
+     - 126 uA (0.369 V)
+     - 142 uA (1.41 V), after vdds collapses
+   * - ss, 125 C, 2.7 V
+     - 0.281 V
+     - 104 uA (0.419 V)
+     - 124 uA (1.89 V), after vdds collapses
+   * - ff, 125 C, 2.7 V
+     - 0.198 V
+     - 154 uA (0.467 V)
+     - 192 uA (0.846 V)
+   * - tt, 27 C, 3.3 V
+     - 0.111 V
+     - 318 uA (0.564 V)
+     - above 400 uA
+   * - ff, 125 C, 3.6 V
+     - 0.114 V
+     - 398 uA (0.723 V)
+     - above 400 uA
+
+At every low-supply corner the lockout trips only after the copy has
+failed. At the drop where the copy starts to fail at ss, -40 C, MPL passes
+0.57 pA, against 140 pA at 80 uA at ff, 125 C and 2.7 V, so a PMOS
+threshold on the drop cannot tell the two apart, and no sizing of MPL
+mends the band. A detector must be referenced to the sense array itself,
+whose gate node has no port on the drawn mirror, or the lockout must set
+the counter's ``over`` flag, which needs a new pin, a counter bench case
+and a new flow run. No attempt was made in the circuit. The whole circuit
+counts at ss up to 0.24 mA of sink, beyond the 142 uA where the mirror
+alone saturates, and that difference was not traced.
+
 5 Benches
 =========
 
@@ -446,6 +631,20 @@ runs and cut each run by about a third, and CI then took 37 min.
 failure at ff, -40 C stopped it before the mirror and the integrator ran.
 Each block is now a target of its own, and ``make -k crossings`` runs them
 all.
+
+5.9 Pulses from a barely unstable DC point
+------------------------------------------
+
+Row dcstart starts a transient on the whole circuit's Newton solution and
+counts the pulses that follow. The loop of note 4.6 makes that point
+unstable, but only barely: in attempts on the integrator (notes 4.11 and
+4.12) the same circuit fired or rested for 40 us depending on the order of
+the devices in the netlist or on which guesses Newton started from, and
+two runs at ss that began at the same point to four digits (``rst`` at
+0.65305 V) gave 6 pulses and none. The committed circuit gives 6, 6 and
+8 pulses from the committed guesses, but a change anywhere near ``out2``,
+``rst`` or ``h`` can move the row either way for numerical reasons. The
+case is listed in ``signoff/pending`` as ``dcstart_margin``.
 
 6 Layout
 ========

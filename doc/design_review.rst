@@ -21,7 +21,8 @@ schematic and before it landed. The loop was then changed (feedback through
 a MIM instead of a hysteresis current, hold-off from a ramp), and findings
 29 to 33 come from one more reviewer who read the specification, the plan
 and the loop as built, with block runs of the integrator alone. That
-reviewer did not run the whole circuit, mismatch or the crossings. A finding is covered when the row, bench or
+reviewer did not run the whole circuit, mismatch or the crossings. Finding
+34 comes from the attempts on findings 27 to 31. A finding is covered when the row, bench or
 run named in the last column exists and runs in CI or as a recorded make
 target (``doc/runs.rst``). A finding that is covered but not mended stands
 in ``signoff/pending``.
@@ -253,16 +254,20 @@ fix and its cover.
      - Above the cap the rate falls slightly with current at ss (6.6%),
        because the reset lengthens with current.
      - minor
-     - None yet. The plateau stays well above the full-scale rate, so a
-       pass against lim_hi is not reversed.
+     - None kept. With the loop as built the integrator alone falls 0.35%
+       from 4 to 8 uA of copy at ss; two attempts (design note 4.13) cut
+       it but lengthened the full-scale period. The plateau stays well
+       above the full-scale rate, so a pass against lim_hi is not
+       reversed.
      - ``make overrange``; listed as ``overrange_droop``.
    * - 27
      - One extra pulse appears when the lockout releases, because lkb rises
        before rst falls.
      - minor
-     - None kept. A buffered lockout with ordered thresholds removed the
-       pulse but left the whole circuit with no Newton point at ss (design
-       note 4.11). The pulse falls before any count window.
+     - None kept. Three attempts (design note 4.11) removed every extra
+       pulse; the last, a replica gate ordered by current density, held
+       every row until new guesses left dcstart at ss without a pulse. The
+       pulse falls before any count window.
      - ``make lockout`` shows one extra pulse at every start-up release
        and at the lockout release at tt, and two at ff; listed as
        ``lockout_pulse``.
@@ -270,7 +275,9 @@ fix and its cover.
      - MPL sees 3.6 V gate to source when vdds is shorted and 3.5 V gate to
        drain at ff; M1 sees 3.6 V gate to bulk after each reset.
      - minor
-     - Listed by the device-rating run with its reason.
+     - Listed by the device-rating run with its reason. A cascode under
+       MPL took it off the list but left dcstart at tt without a pulse
+       (design note 4.12).
      - ``make ratings``: MPL at 3.53 V gate-drain and 3.56 V drain-source
        at DC, M1 3.61 V gate-bulk; listed as ``ratings``.
    * - 29
@@ -278,9 +285,11 @@ fix and its cover.
        part drawing a few hundred uA reads zero counts with ``over`` low,
        like a dead sensor, rather than a count that rises to saturation.
      - major
-     - None yet. A zero count never passes, so no bad part escapes through
-       it, but at ss the rate falls through the quiescent rate just before
-       the lockout trips.
+     - None yet. The lockout trips only after the copy has failed at every
+       low-supply corner, and no threshold on the drop separates that from
+       80 uA at ff, 125 C, 2.7 V (design note 4.14). A zero count never
+       passes, but at ss the rate falls through the quiescent rate just
+       before the lockout trips.
      - ``make overrange`` (``doc/runs.rst``); listed as
        ``overrange_band``.
    * - 30
@@ -288,17 +297,19 @@ fix and its cover.
        sees 3.50 V gate-source for about 0.3 ns a pulse, and the MSC drain
        junction is forward-biased at every pulse at tt and ff.
      - minor
-     - None yet. A shunt MIM on ``out2`` would divide the kick, and the
-       dcstart row must then be run again.
+     - None kept. A shunt MIM on ``out2`` lengthened the dead time, and a
+       clamp took the integrator off the list but left dcstart at tt
+       without a pulse (design note 4.12).
      - ``make ratings``; listed as ``ratings``.
    * - 31
      - MHD sees the DC level of rst, so the hold-off is part of the DC loop
        at 80 uA sensed and above (``h`` at the MHN threshold at 1.6 uA of
        copy current), which the DC argument left out.
      - minor
-     - None yet. Driving MHD from a restored reset would hold ``h`` at vlg
-       at DC for every current. The integrator alone still left that point
-       within 14 ns at tt and ff.
+     - None kept. Three attempts (design note 4.11): a restored reset and
+       a long MHD left dcstart at tt without a pulse, and a narrow MHD held
+       ``h`` near vlg to 6 uA but shared the fate of the lockout replica
+       at ss.
      - Row ``dcstart`` covers the quiescent current only; listed as
        ``holdoff_dc``.
    * - 32
@@ -313,5 +324,14 @@ fix and its cover.
      - Releasing the lockout emits one pulse of 57 ns that no reset caused
        (the same case as finding 27).
      - minor
-     - None yet.
+     - As finding 27.
      - Listed as ``lockout_pulse``.
+   * - 34
+     - The whole circuit's DC point is only barely unstable. From the same
+       point at ss one run fired 6 pulses and another rested for 40 us,
+       and the order of the devices in the netlist decided the row at tt
+       after a change near ``out2``.
+     - major
+     - None yet. The committed circuit fires from its committed guesses
+       at every corner (design note 5.9).
+     - Row ``dcstart``; listed as ``dcstart_margin``.

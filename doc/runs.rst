@@ -168,6 +168,14 @@ same bench to find where the rate falls. The rate is read from 70 to 80 us.
      - tt, 27 C, 3.3 V
      - ss, -40 C, 2.7 V
      - ff, 125 C, 3.6 V
+   * - 0.1 mA
+     - not run
+     - 0.94 MHz
+     - not run
+   * - 0.15 mA
+     - not run
+     - no pulse, ``vref`` at 0.48 V
+     - not run
    * - 0.2 mA
      - 1.26 MHz
      - 0.66 MHz
@@ -197,10 +205,14 @@ same bench to find where the rate falls. The rate is read from 70 to 80 us.
      - no pulse (vdds 0.35 V)
      - no pulse (vdds 0.87 V)
 
-Above the lockout no pulse reaches the counter, and a count of zero never
-passes. At ss the rate falls through the healthy quiescent rate (0.18 MHz)
-between 0.22 and 0.24 mA before the lockout, so a part in that band can
-read as a good one. The case is listed in ``signoff/pending``.
+The points at 0.1 and 0.15 mA were run on 2026-12-23 with the same bench
+(``signoff sim signoff/ensor.toml count --samples 0 --corner ss_m40C_2v7
+--at sink=...``). Above the lockout no pulse reaches the counter, and a
+count of zero never passes. At ss the reference collapses from about
+0.15 mA, the rate is erratic up to 0.21 mA, and it falls through the
+healthy quiescent rate (0.18 MHz) between 0.22 and 0.24 mA before the
+lockout, so a part in that band can read as a good one (design note
+4.14). The case is listed in ``signoff/pending``.
 
 5 Start-up with a forced offset
 ===============================
