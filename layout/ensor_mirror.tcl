@@ -19,7 +19,7 @@ set load_cascode_size {w 2   l 4}          ;# M11, M12
 set clamp_size        {w 0.5 l 20}         ;# MCL
 set bias_size         {w 16  l 20}         ;# MBA, MBB
 set gate_bias_size    {w 8   l 20}         ;# MGS
-set gate_diode_size   {w 1   l 8}          ;# MG
+set gate_diode_size   {w 1.5 l 8}          ;# MG
 set sink_size         {w 8   l 4}          ;# MNP1 to MNP4
 set vcp_sink_size     {w 2   l 4}          ;# MNC1 to MNC4
 set vcp_diode_size    {w 0.7 l 10}         ;# MCP

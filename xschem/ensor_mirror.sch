@@ -23,7 +23,7 @@ C {lab_pin.sym} 220 -230 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 -170 0 1 {name=l2 lab=vdds}
 C {lab_pin.sym} 180 -200 0 0 {name=l3 lab=sense_gate}
 C {lab_pin.sym} 220 -200 0 1 {name=l4 lab=vdd}
-T {50 units in triode, 0.16 V at 80 uA, ff 125 C 2.7 V} 290 -210 0 0 0.18 0.18 {}
+T {50 units in triode, 0.24 V at 80 uA, ss 125 C 2.7 V} 290 -210 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=MC l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=copy}
@@ -45,12 +45,12 @@ C {lab_pin.sym} 1020 -170 0 1 {name=l14 lab=sense_gate}
 C {lab_pin.sym} 980 -200 0 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 1020 -200 0 1 {name=l16 lab=vdda}
 T {same W/L as the vbp stack, about 1 uA} 1090 -210 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -60 0 0 {name=MG l=8u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -60 0 0 {name=MG l=8u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -90 0 1 {name=l17 lab=sense_gate}
 C {lab_pin.sym} 1020 -30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 980 -60 0 0 {name=l19 lab=sense_gate}
 C {lab_pin.sym} 1020 -60 0 1 {name=l20 lab=vss}
-T {0.68 to 0.89 V, so the sense Vgs stays below 3 V at 3.6 V} 1090 -70 0 0 0.18 0.18 {}
+T {0.85 to 1.03 V for the hot 2.7 V drop, sense Vgs at most 2.75 V at 3.6 V} 1090 -70 0 0 0.18 0.18 {}
 T {----------------------------------------} 1760 -320 0 0 0.22 0.22 {}
 T {Bias legs from vbn} 1760 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 1760 -280 0 0 0.22 0.22 {}
