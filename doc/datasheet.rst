@@ -184,7 +184,7 @@ mirror are their extracted layouts and the integrator is its schematic;
 model means the Verilog-A model of section 7 against those transistors.
 signoff's own table labels all of these figures schematic.
 
-The table below comes from the CI run of commit c1ad696 on 2026-12-23.
+The table below comes from the CI run of commit ba0d90d on 2026-12-23.
 
 .. include:: datasheet_values.rst
 
@@ -230,7 +230,9 @@ test removes.
 The curves below come from ``make plots``, which runs the benches through
 ``signoff sim`` on the extracted blocks and plots them with gnuplot. They
 were drawn on 2026-12-23 from commit a622032, and ``make plots MODEL=1``
-on commit 76ad646 drew them again unchanged.
+on commit 76ad646 drew them again unchanged. The sense-gate diode of the
+mirror was widened afterwards (design note 3.4), and the plots were not
+drawn again with it.
 
 .. figure:: img/plot_tc.png
    :width: 90%
@@ -335,8 +337,7 @@ runs outside CI and from the design reviews are listed with their reasons
 and best figures in ``signoff/pending``. The ones that a user can meet are
 the 14 devices above their rating at 3.6 V (section 3), a limit cycle
 after start-up at the ff, -40 C, 3.6 V crossing with wcs passives in the
-start-up's own bench, a mirror drop of 0.281 V at ss, 125 C and 2.7 V, one
-extra pulse when the rail lockout releases, and
-a band of sensed current at ss just below the lockout (0.22 to 0.24 mA) in
-which the rate falls to the healthy quiescent rate, so such a part can read
-as a good one.
+start-up's own bench, one extra pulse when the rail lockout releases, and
+a band of sink current at ss below the lockout (about 0.15 to 0.24 mA) in
+which the reference collapses and the rate is erratic, falling to the
+healthy quiescent rate near its top, so such a part can read as a good one.

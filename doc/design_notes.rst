@@ -229,42 +229,32 @@ drawn mirror dropped 0.198 V (``make drop-hot``). The crossing run found ss,
 125 C and 2.7 V weaker still, at 0.281 V against 0.25 V. The sense gate sat
 at 1.07 V there, a sense Vsg of 1.63 V against an effective threshold near
 0.49 V, and the regulation amplifier's M12 had 76 mV across it at 80 uA.
-The sense-gate diode MG is now twice as wide (2 um by 8 um, in the
-schematic and the layout), which lowers the gate by about 0.1 V. The drop
-is then 0.224 V at ss, 125 C, 2.7 V and 0.171 V at ff, 125 C, 2.7 V, the
-regulation margin at ss rises from 49.3 to 54.0 deg, and the worst count
-sample at ff falls from 14.90% to 14.77%. The committed operating-point
-guesses found a wrong DC point with the new gate (dcstart read no pulse at
-tt), so they were written again with ``make nodesets``. A width of 4 um
-would give 0.198 V and 8 um 0.183 V, with the sense Vgs at 3.02 V at
-3.6 V; 2 um keeps it at 2.81 V.
+The sense-gate diode MG is now 1.5 um by 8 um instead of 1 um by 8 um, in
+the schematic and the layout, which lowers the gate to 0.85 to 1.03 V. The
+crossing run then gives 0.242 V at ss, 125 C and 2.7 V, and the sense Vgs
+stays at 2.74 V or less at 3.6 V. The operating-point guesses were written
+again with ``make nodesets``. In the CI run of commit ba0d90d every row
+held, the drop at the sign-off corners fell from 0.186 to 0.163 V, the
+regulation margin at ss rose from 49.3 to 52.4 deg, and the worst count
+sample moved from +14.90% at ff to -14.59% at ss.
 
-The change was not kept. In the CI run of commit f8e09d8 two of the 60
-start-up runs (tt, -40 C, sample 6, and one more) stopped with "timestep
-too small" in an npn13G2 of the core, so the row startup could not be
-judged. The diode is back at 1 um, and the case is listed again.
+A 2 um diode came first and gave 0.224 V, but in the CI run of commit
+f8e09d8 two of the 60 start-up runs stopped with "timestep too small" in
+X184, the first of the eight Q1 units of the extracted core, and the row
+gave no value, so it was reverted. Run again at tt, -40 C, samples 6 and 10
+stopped at 4.41 and 4.45 us, with vdd at 1.45 V on its ramp. The sense
+array was still off, so the core, OTA and start-up had no supply (``vb``
+near 60 uV), and the unbiased integrator on vdda made a comparator edge at
+that moment. The same sample with the 1 um diode, or with a 2 ns largest
+step, ran through the edge, so the stop is a convergence failure of that
+unit under the simulator's step control and not a state of the circuit.
+The start-up deck reads no operating-point guesses.
 
-The start-up stops were traced on 2026-12-23 by running the start-up row
-at tt, -40 C with the 2 um diode again: samples 6 and 10 stopped at 4.41
-and 4.45 us in X184, the first of the eight Q1 units of the extracted core,
-while vdd was at 1.45 V on its ramp. The sense array was still off, so the
-core, OTA and start-up had no supply (``vb`` near 60 uV), and the unbiased
-integrator on vdda made a comparator edge at that moment. The same sample
-with the 1 um diode, or with a 2 ns largest step, ran through the edge. The
-stop is a convergence failure of that unit under the simulator's step
-control and not a state of the circuit. The start-up deck reads no
-operating-point guesses.
-
-A diode of 1.5 um by 8 um was tried next. It gave 0.242 V at ss, 125 C and
-2.7 V (crossings, extracted mirror), with the sense gate at 0.85 to
-1.03 V and a sense Vgs of at most 2.74 V at 3.6 V. ``signoff run
-signoff/ensor_mirror.toml`` passed (drop 0.163 V and reg_pm 52.4 deg at
-ss), the start-up row met all 60 runs (18.74 us worst), ``make nodesets``
-solved every corner, line, psrr and dcstart held with no fallback, and the
-count row at ff met at 13.38% over its ten samples. Count sample 3 at ss,
--40 C stopped at 78.9 us with "timestep too small" in X184 again, with the
-core fully biased. The same run with a 10 ns largest step ran to the end
-(13.53%).
+With the 1.5 um diode every start-up run settled (18.74 us worst), but count
+sample 3 at ss, -40 C stopped at 78.9 us in X184, with the core fully
+biased. The count bench's largest step is now 10 ns instead of 20 ns
+(note 5.7), and that sample then ran to the end. A width of 4 um would give
+0.198 V and 8 um 0.183 V, but the sense Vgs would reach 3.02 V at 3.6 V.
 
 4 Integrator
 ============
@@ -622,7 +612,11 @@ With ten mismatch samples at each corner the count row runs 33 whole-circuit
 transients of 82 us, about two thirds of the CPU time of CI, and CI took
 47 min. ngspice's largest step defaulted to the 5 ns print step. A 20 ns
 largest step gave the same errors to within 0.001% at ff over all eleven
-runs and cut each run by about a third, and CI then took 37 min.
+runs and cut each run by about a third, and CI then took 37 min. With the
+1.5 um sense-gate diode (note 3.4) one sample at ss stopped at 20 ns with
+"timestep too small" in a Q1 unit, so the largest step is now 10 ns. CI
+took 45 min on commit c1ad696 with 20 ns and 57 min on commit ba0d90d with
+10 ns, the latter with other runs sharing the machine.
 
 5.8 Crossing runs stopped at the first failing block
 ----------------------------------------------------

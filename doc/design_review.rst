@@ -115,8 +115,9 @@ fix and its cover.
      - major
      - Sized at ff, 125 C and 2.7 V.
      - Row ``drop``, and ``make drop-hot`` (drawn mirror at ff, 125 C and
-       2.7 V, 0.198 V). ``make crossings-mirror`` found ss, 125 C and 2.7 V
-       weaker (0.281 V), listed as ``crossing_drop_ss_hot``.
+       2.7 V, 0.198 V with the 1 um sense-gate diode). ``make
+       crossings-mirror`` found ss, 125 C and 2.7 V weaker (0.281 V); the
+       1.5 um diode brings it to 0.242 V (design note 3.4).
    * - 9
      - A sense gate at vss and logic that swings the full supply see 3.6 V
        gate-source against a 3.3 V rating.

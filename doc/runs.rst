@@ -71,13 +71,20 @@ specification's ranges. The corners are in ``runs/corners.toml``.
      - 13.7
      - 15.5
      - 14.8
-   * - Mirror drop at 80 uA, V (0.25)
+   * - Mirror drop at 80 uA, V (0.25), MG 1 um
      - 0.086
      - **0.281**
      - 0.073
      - 0.198
      - 0.186
      - 0.114
+   * - Mirror drop at 80 uA, V (0.25), MG 1.5 um
+     - 0.083
+     - 0.242
+     - 0.071
+     - 0.180
+     - 0.163
+     - 0.110
    * - Count error, % (15), no mismatch
      - -12.1
      - -12.5
@@ -96,8 +103,11 @@ output ran a limit cycle between 0.49 and 0.65 V to the end of the run
 (design note 2.7). The whole circuit's startup bench, with the four drawn
 blocks extracted, settled there in 19.3 us (``signoff sim
 runs/crossings_integrator.toml startup --at temp=-40``, the same day and
-commit). The drop at ss, 125 C and 2.7 V misses its limit
-(design note 3.4). Both are listed in ``signoff/pending``.
+commit). The drop at ss, 125 C and 2.7 V missed its limit with the 1 um
+sense-gate diode. With the 1.5 um diode now drawn (design note 3.4) the
+crossing run of 2026-12-23 on the drawn mirror gives the last row of the
+table, and every drop is met. The start-up case is listed in
+``signoff/pending``.
 
 The start-up row was run again on 2026-12-23 from commit 9e1a72d, with the
 core and OTA now extracted as well (``make companions``), over the same six
@@ -228,12 +238,14 @@ the false state near 0.25 V.
 6 Drop at ff, hot, low supply
 =============================
 
-``make drop-hot`` runs the drawn mirror at ff, 125 C and 2.7 V. It dropped
-0.198 V at 80 uA against 0.25 V, with the copy ratio at 0.0200. The
+``make drop-hot`` runs the drawn mirror at ff, 125 C and 2.7 V. With the
+1 um sense-gate diode it dropped 0.198 V at 80 uA against 0.25 V, with the
+copy ratio at 0.0200. The
 crossing run of section 2 found ss at 125 C and 2.7 V weaker still. With
 the sense-gate diode MG at 2 um (design note 3.4, not kept), the crossing
 run of 2026-12-23 gave 0.081, 0.224, 0.070, 0.171, 0.153 and 0.107 V over the six
-corners of section 2 in their order.
+corners of section 2 in their order, and with the 1.5 um diode now drawn it
+gives the last row of the table in section 2.
 
 7 Count over mismatch
 =====================
@@ -258,10 +270,13 @@ the larger of the quiescent point and the 80 uA point.
 
 The corner ends alone span about 21.6%, most of it the MIM's +/-10% in the
 bcs and wcs sections. Sample 10 is the worst at both ends, and the gain is
-centred within 0.2% between them, so the row is met with about 0.1 and
+centred within 0.2% between them, so the row was met with about 0.1 and
 0.4% to spare. With MG at 2 um (design note 3.4, not kept) the same runs gave +7.06
 to +14.77% at ff and -11.01 to -14.59% at ss, sample 10 again the worst,
-with the nominal errors unchanged.
+with the nominal errors unchanged. With MG at 1.5 um, as now drawn, the CI
+run of commit ba0d90d gave +6.06 to +13.38% at ff and -10.94 to -14.59% at
+ss, again with sample 10 the worst and the nominal errors unchanged (+9.77%
+and -11.83%), so the row is met with 1.6 and 0.4% to spare.
 
 8 Integrator alone
 ==================

@@ -39,7 +39,7 @@ loads.
 
 The drawn blocks have the areas below, from `signoff run` on their own
 configurations (`signoff/ensor_core.toml` and the others) in the CI run of
-commit c1ad696, each of which passed DRC, LVS and extraction there.
+commit ba0d90d, each of which passed DRC, LVS and extraction there.
 
 | Block | Area | Matching | Picture |
 |---|---|---|---|
@@ -56,7 +56,7 @@ from the GDS that `make layout` builds.
 The table below gives every row of the specification, with the worst figure
 over the three sign-off corners (tt at 3.3 V and 27 C, ss at 2.7 V and -40 C,
 ff at 3.6 V and 125 C) and the netlists that made it. Every figure comes
-from the `signoff run signoff/ensor.toml` of the CI run of commit c1ad696 on 2026-12-23 (`.ci/run` on a clean clone, with an empty HOME, 45 minutes). Extracted means that
+from the `signoff run signoff/ensor.toml` of the CI run of commit ba0d90d on 2026-12-23 (`.ci/run` on a clean clone, with an empty HOME, 57 minutes with other runs sharing the machine), whose circuits and benches are those of this release. Extracted means that
 the core, OTA, start-up and mirror were their extracted layouts
 (capacitance only, the cells written "extracted by Magic" into the run's
 netlist) and the integrator its schematic with estimated wire loads;
@@ -72,11 +72,11 @@ from the stock flow.
 | Line regulation | 2 mV at most | 0.163 mV | ff | extracted | met |
 | PSRR at 10 kHz | 45 dB at least | 63.6 dB | ff | extracted | met |
 | Supply current, typical | 40 uA at most | 32.8 uA | tt | extracted | met |
-| Start-up, 10 samples at -40 and 125 C | 20 us at most | 18.8 us | ss, 125 C, sample 5 | extracted | met |
+| Start-up, 10 samples at -40 and 125 C | 20 us at most | 18.7 us | ss, 125 C, sample 5 | extracted | met |
 | OTA loop phase margin | 45 deg at least | 54.9 deg | ff | extracted | met |
-| Mirror drop at 80 uA | 0.25 V at most | 0.186 V | ss | extracted | met |
-| Regulation phase margin | 45 deg at least | 49.3 deg | ss | extracted | met |
-| Count error, 10 samples | 15% at most | 14.90% | ff, sample 10 | extracted | met |
+| Mirror drop at 80 uA | 0.25 V at most | 0.163 V | ss | extracted | met |
+| Regulation phase margin | 45 deg at least | 52.4 deg | ss | extracted | met |
+| Count error, 10 samples | 15% at most | 14.59% | ss, sample 10 | extracted | met |
 | Counts for 10 uA | 50 at least | 56.0 | ss | extracted | met |
 | Whole circuit, typical / every corner | 15% at most | 3.0% / 14.1% | tt / ss | extracted, counter RTL in Verilator | met |
 | Model against transistors | 1 mV at most | 0.64, 0.75, 0.62 mV | tt, ss, ff | model | met |
@@ -91,7 +91,7 @@ from the stock flow.
 
 The count row is met with little to spare. The corner ends alone span
 about 21.6% of reading, most of it the MIM's spread in the kit's bcs and
-wcs sections, and the worst samples are -14.6% at ss and +14.9% at ff
+wcs sections, and the worst samples are -14.6% at ss and +13.4% at ff
 (`doc/runs.rst`, section 7).
 
 Each drawn block also has a configuration of its own, which in the same run
@@ -104,10 +104,10 @@ block. The blocks that close the loop in those benches are extracted too
 | `signoff/ensor_core.toml` | temperature coefficient, core | 18.3 ppm/C | ss |
 | `signoff/ensor_ota.toml` | OTA phase margin in the core loop | 55.8 deg | ff |
 | `signoff/ensor_startup.toml` | start-up of core, OTA and start-up | 18.5 us | ss, 125 C |
-| `signoff/ensor_mirror.toml` | drop and regulation margin | 0.186 V, 49.3 deg | ss |
+| `signoff/ensor_mirror.toml` | drop and regulation margin | 0.163 V, 52.4 deg | ss |
 
 The block figures are from `signoff run` on each configuration in the same
-CI run of commit c1ad696.
+CI run of commit ba0d90d.
 
 The planted faults below are [[fault]] entries. Each is a patch in
 `tests/faults/` whose first lines say that it is a deliberate test bug, and
