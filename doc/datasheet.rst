@@ -338,6 +338,6 @@ and best figures in ``signoff/pending``. The ones that a user can meet are
 the 14 devices above their rating at 3.6 V (section 3), a limit cycle
 after start-up at the ff, -40 C, 3.6 V crossing with wcs passives in the
 start-up's own bench, one extra pulse when the rail lockout releases, and
-a band of sink current at ss below the lockout (about 0.15 to 0.24 mA) in
+a band of sink current at ss below the lockout (about 0.2 to 0.24 mA) in
 which the reference collapses and the rate is erratic, falling to the
 healthy quiescent rate near its top, so such a part can read as a good one.

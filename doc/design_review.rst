@@ -270,8 +270,8 @@ fix and its cover.
        every row until new guesses left dcstart at ss without a pulse. The
        pulse falls before any count window.
      - ``make lockout`` shows one extra pulse at every start-up release
-       and at the lockout release at tt, and two at ff; listed as
-       ``lockout_pulse``.
+       (before the 1.5 um sense-gate diode also one at the lockout release
+       at tt and two at ff); listed as ``lockout_pulse``.
    * - 28
      - MPL sees 3.6 V gate to source when vdds is shorted and 3.5 V gate to
        drain at ff; M1 sees 3.6 V gate to bulk after each reset.

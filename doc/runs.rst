@@ -222,7 +222,12 @@ count of zero never passes. At ss the reference collapses from about
 0.15 mA, the rate is erratic up to 0.21 mA, and it falls through the
 healthy quiescent rate (0.18 MHz) between 0.22 and 0.24 mA before the
 lockout, so a part in that band can read as a good one (design note
-4.14). The case is listed in ``signoff/pending``.
+4.14). These figures are from the 1 um sense-gate diode. With the 1.5 um
+diode now drawn, the same bench at ss on commit 3d39370 gives 0.94 MHz at
+0.1 and 0.15 mA, 0.39 MHz at 0.2 mA and 0.54 MHz at 0.22 mA with ``vref``
+collapsed (0.6 to 0.7 V of ripple), 2 pulses (0.2 MHz) at 0.24 mA and no
+pulse at 0.26 mA (12 min wall, two cores). The band starts later but
+remains. The case is listed in ``signoff/pending``.
 
 5 Start-up with a forced offset
 ===============================
@@ -387,6 +392,11 @@ in every cell and was not kept.
      - 1 (55 ns, at release)
      - 0
      - 2 (91 ns at release, 2.2 us on entry)
+
+The same target run again on commit 3d39370, with the 1.5 um sense-gate
+diode of the mirror, gives one pulse at each start-up release and none
+around the sink at all three corners (5 min wall, two cores). The widths
+were not read in that run.
 
 10 Model over the whole range
 =============================
