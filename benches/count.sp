@@ -40,9 +40,9 @@ alterparam npn13g2 selft=0
 reset
 save vmeter#branch pulse vref
 
-* Steps of up to 10 ns between edges. The 5 ns default cost more time and
-* moved no count error by more than 0.001%; at 20 ns one mismatch run at ss
-* stopped with timestep too small in a Q1 unit.
+* Steps of up to 10 ns between edges. Against the 5 ns default, 20 ns moved
+* no count error by more than 0.001%, but one mismatch run at ss then stopped
+* with timestep too small in a Q1 unit.
 tran 5n 82u 0 10n
 
 let ivdd = i(vmeter)

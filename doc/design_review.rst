@@ -218,8 +218,9 @@ fix and its cover.
        run), and the count row runs no mismatch.
      - major
      - The locked count row runs ten samples at every corner. The worst
-       samples are -14.6% at ss (full scale) and +14.9% at ff (quiescent
-       end), centred within 0.2% of each other.
+       samples are -14.6% at ss (full scale) and +13.4% at ff (quiescent
+       end) in the CI run of commit ba0d90d (+14.9% at ff before the
+       1.5 um sense-gate diode).
      - Row ``count`` (10 samples).
    * - 22
      - Comparator delay plus reset is 36 ns at ss against 25 ns.

@@ -50,7 +50,7 @@ C {lab_pin.sym} 1020 -90 0 1 {name=l17 lab=sense_gate}
 C {lab_pin.sym} 1020 -30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 980 -60 0 0 {name=l19 lab=sense_gate}
 C {lab_pin.sym} 1020 -60 0 1 {name=l20 lab=vss}
-T {0.85 to 1.03 V for the hot 2.7 V drop, sense Vgs at most 2.75 V at 3.6 V} 1090 -70 0 0 0.18 0.18 {}
+T {0.85 to 1.03 V for the hot 2.7 V drop, sense Vgs at most 2.74 V at 3.6 V} 1090 -70 0 0 0.18 0.18 {}
 T {----------------------------------------} 1760 -320 0 0 0.22 0.22 {}
 T {Bias legs from vbn} 1760 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 1760 -280 0 0 0.22 0.22 {}
