@@ -15,6 +15,7 @@ C {iopin.sym} -300 40 0 0 {name=p5 lab=vth}
 C {iopin.sym} -300 100 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -300 160 0 0 {name=p7 lab=vdds}
 C {iopin.sym} -300 220 0 0 {name=p8 lab=pulse}
+C {iopin.sym} -300 280 0 0 {name=p9 lab=sense_en}
 T {----------------------------------------} 160 -320 0 0 0.22 0.22 {}
 T {Bias} 160 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 160 -280 0 0 0.22 0.22 {}
