@@ -3,14 +3,15 @@
 * counter_bench.sp  Counter windows on the model's pulses
 * ============================================================================
 
-.subckt ensor vdd vdda vddd vss vref vdds pulse
-nmodel vdd vdda vddd vss vref vdds pulse ensor_model
+.subckt ensor vdd vdda vddd vss vref vdds pulse sense_en
+nmodel vdd vdda vddd vss vref vdds pulse sense_en ensor_model
 .ends ensor
 .model ensor_model ensor
 
 .param vdd       = 3.3
 .param vddd      = 1.2
 .param sensor    = 1
+.param sense     = 1
 .param sink      = 20u
 .param clock_f   = 20e6
 .param win_sel   = 0
@@ -30,19 +31,22 @@ nmodel vdd vdda vddd vss vref vdds pulse ensor_model
 * ----------------------------------------------------------------------------
 * Supplies, 10 us ramp
 * ----------------------------------------------------------------------------
-* sensor = 0 holds the sensor's supply at ground while the counter runs.
+* sensor = 0 holds the sensor's supply at ground while the counter runs,
+* and sense = 0 keeps the sensor parked in mission mode.
 
 vsupply  supply  0  pwl(0 0 10u {vdd * sensor})
 rvdd     supply  vdd   1
 rvdda    supply  vdda  1
 vdigital digital 0  pwl(0 0 10u {vddd})
 rvddd    digital vddd  1
+vsense   sense_source 0  pwl(0 0 10u {vddd * sense})
+rsense   sense_source sense_en  50
 
 * ----------------------------------------------------------------------------
 * Model and its loads
 * ----------------------------------------------------------------------------
 
-xdut  vdd vdda vddd 0 vref vdds pulse ensor
+xdut  vdd vdda vddd 0 vref vdds pulse sense_en ensor
 
 cvref   vref  0  1p
 cpulse  pulse 0  5f

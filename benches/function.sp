@@ -26,7 +26,7 @@ rvddd    digital vddd  1
 * Device under test and its loads
 * ----------------------------------------------------------------------------
 
-xdut  vdd vdda vddd 0 vref vdds pulse ensor
+xdut  vdd vdda vddd 0 vref vdds pulse sense_en ensor
 
 cvref   vref  0  1p
 cpulse  pulse 0  5f
@@ -40,6 +40,10 @@ isink   vdds  0  pwl(0 0 14u 0 15u {sink})
 
 vclock  clock_source 0 pulse(0 {vddd} 0 2n 2n {half - 2n} {2 * half})
 rclock  clock_source clock 50
+* The part powers up parked. The sensor is enabled with the counter's
+* reset release, and the window opens once its pulses run.
+vsense  sense_source 0 pwl(0 0 12u 0 12.002u {vddd})
+rsense  sense_source sense_en 50
 vreset  reset_source 0 pwl(0 0 12u 0 12.002u {vddd})
 rreset  reset_source reset_n 50
 vstart  start_source 0 pwl(0 0 25u 0 25.002u {vddd} 25.2u {vddd} 25.202u 0)

@@ -17,11 +17,15 @@ rvdda    supply  vdda  1
 vdigital digital 0  pwl(0 0 10u {vddd})
 rvddd    digital vddd  1
 
+* Sensor enabled with the counter's supply, counting mode
+vsense   sense_source 0  pwl(0 0 10u {vddd})
+rsense   sense_source sense_en  50
+
 * ----------------------------------------------------------------------------
 * Device under test, its loads and the sink
 * ----------------------------------------------------------------------------
 
-xdut  vdd vdda vddd 0 vref vdds pulse ensor
+xdut  vdd vdda vddd 0 vref vdds pulse sense_en ensor
 
 cvref   vref  0  1p
 cpulse  pulse 0  5f

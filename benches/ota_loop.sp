@@ -9,8 +9,8 @@
 .include spice/ensor.spice
 .include benches/nodesets_corner.spice
 
-.subckt ensor_broken vdd vdda vddd vss vref vdds pulse
-xloop    vdd vdda vddd vss vref vdds pulse vgp_ota vgp  ensor_open
+.subckt ensor_broken vdd vdda vddd vss vref vdds pulse sense_en
+xloop    vdd vdda vddd vss vref vdds pulse sense_en vgp_ota vgp  ensor_open
 
 * series voltage and shunt current injection, one at a time
 vinject  vgp  vgp_ota  dc 0 ac 1
@@ -27,7 +27,11 @@ rvdda    supply  vdda  1
 vdigital digital 0     {vddd}
 rvddd    digital vddd  1
 
-xdut  vdd vdda vddd 0 vref vdds pulse  ensor_broken
+* Sensor parked, mission mode
+vsense   sense_source 0  0
+rsense   sense_source sense_en  50
+
+xdut  vdd vdda vddd 0 vref vdds pulse sense_en  ensor_broken
 
 cvref   vref  0  1p
 cpulse  pulse 0  5f

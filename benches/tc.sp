@@ -16,7 +16,11 @@ rvdda    supply  vdda  1
 vdigital digital 0     {vddd}
 rvddd    digital vddd  1
 
-xdut  vdd vdda vddd 0 vref vdds pulse ensor
+* Sensor parked, mission mode
+vsense   sense_source 0  0
+rsense   sense_source sense_en  50
+
+xdut  vdd vdda vddd 0 vref vdds pulse sense_en ensor
 
 cvref   vref  0  1p
 cpulse  pulse 0  5f

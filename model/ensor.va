@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
-    inout vdd, vdda, vddd, vss, vref, vdds, pulse;
-    electrical vdd, vdda, vddd, vss, vref, vdds, pulse;
+module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse, sense_en);
+    inout vdd, vdda, vddd, vss, vref, vdds, pulse, sense_en;
+    electrical vdd, vdda, vddd, vss, vref, vdds, pulse, sense_en;
     electrical x, q, h;
 
     // ------------------------------------------------------------------------
@@ -50,6 +50,8 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
     // Sensor and pulse train, from block runs
     // ------------------------------------------------------------------------
     parameter real iq           = 1.733e-5;   // core, OTA and start-up, from vdds
+    parameter real ia_mission   = 3.0e-6;     // vdda, sensor parked
+    parameter real ia_counting  = 1.2e-5;     // vdda added while counting
     parameter real r_sense      = 1391;       // sense device in triode
     parameter real copy_ratio   = 0.02;
     parameter real cint         = 2.647e-12;  // integrator, as seen by the ramp
@@ -66,6 +68,7 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
     real i1, i2, vb, ve, ileg, vcore, vout;
     integer step;
     real latch, reset, isensed, icopy, dead, set, enable, vth, vlow;
+    real counting, supply_on, park;
 
     analog begin
         t  = $temperature;
@@ -103,6 +106,12 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
                * 0.5 * (1.0 + tanh((V(vdd, vss) - vdd_on) / 0.05));
         I(vref, vss) <+ (V(vref, vss) - vout) / rout;
 
+        // Mode: sense_en at the counter's levels, high for counting
+        counting  = 0.5 * (1.0 + tanh((V(sense_en, vss) - 0.5 * V(vddd, vss)) / 0.02));
+        supply_on = 0.5 * (1.0 + tanh((V(vdda, vss) - vdd_on) / 0.05));
+        I(sense_en, vss) <+ V(sense_en, vss) * 1e-12;
+        I(vdda, vss) <+ (ia_mission + counting * ia_counting) * supply_on;
+
         // Sensing mirror
         isensed = V(vdd, vdds) / r_sense;
         I(vdd, vdds)  <+ isensed;
@@ -116,8 +125,9 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
         reset = 0.5 * (1.0 + tanh((V(q) - 0.8) / 0.02));
 
         // Integrator: the copy charges cint, and the reset switch takes both
-        // the copy and the charge
-        I(x) <+ -icopy * (1.0 - reset) + reset * (V(x) - x_reset) * cint / t_reset;
+        // the copy and the charge. Parked, it is held at its reset level.
+        park = 1.0 - (1.0 - reset) * counting;
+        I(x) <+ -icopy * (1.0 - park) + park * (V(x) - x_reset) * cint / t_reset;
         I(x) <+ V(x) * 1e-12;
         I(x) <+ ddt(cint * V(x));
 
@@ -136,7 +146,7 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse);
         set    = 0.5 * (1.0 + tanh((V(x) - vth + (vth - vlow) * latch) / 0.2e-3));
         set    = set * (1.0 - (1.0 - enable)
                               * 0.5 * (1.0 - tanh((V(q) - 0.2) / 0.05)))
-                 * 0.5 * (1.0 + tanh((V(vdda, vss) - vdd_on) / 0.05));
+                 * supply_on * counting;
         I(q) <+ V(q) - set;
         I(q) <+ ddt(t_comparator * V(q));
 

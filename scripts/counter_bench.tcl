@@ -323,7 +323,7 @@ proc counter_bench::fold_back {points} {
 # their base case.
 
 proc counter_bench::cases {} {
-    set defaults {sensor 1 sink 0 lim_lo 1 lim_hi 4095 plan plain group ""}
+    set defaults {sensor 1 sense 1 sink 0 lim_lo 1 lim_hi 4095 plan plain group ""}
     set table {
         w0_20mhz_sink0     {clock 20e6 win_sel 0 sink 0}
         w1_20mhz_sink20u   {clock 20e6 win_sel 1 sink 20e-6}
@@ -341,6 +341,7 @@ proc counter_bench::cases {} {
         lim_both_at        {clock 20e6 win_sel 0 base w0_20mhz_sink0 lo_offset 0 hi_offset 0}
 
         zero_sensor_off    {clock 20e6 win_sel 0 sensor 0 lim_lo 0}
+        zero_mission_mode  {clock 20e6 win_sel 0 sense 0 sink 20e-6 lim_lo 0}
         reset_in_window    {clock 20e6 win_sel 0 sink 20e-6 plan reset}
 
         holdoff_4mhz_sink90u  {clock 4e6 win_sel 0 sink 90e-6 group holdoff}
@@ -369,7 +370,7 @@ proc counter_bench::schedule {case} {
 
     set start1 [mid_period $first_start $period]
     set params [dict create \
-        sensor [dict get $case sensor] sink [dict get $case sink] \
+        sensor [dict get $case sensor] sense [dict get $case sense] sink [dict get $case sink] \
         clock_f [dict get $case clock] win_sel [dict get $case win_sel] \
         lim_lo [dict get $case lim_lo] lim_hi [dict get $case lim_hi] start1 $start1]
 
@@ -543,6 +544,9 @@ proc counter_bench::describe {case reading range} {
         [expr {[dict get $case clock] / 1e6}] [dict get $case win_sel] [expr {1e6 * [dict get $case sink]}]]
     if {![dict get $case sensor]} {
         append text ", sensor supply off"
+    }
+    if {![dict get $case sense]} {
+        append text ", mission mode"
     }
     if {[dict get $case lim_lo] != 1 || [dict get $case lim_hi] != 4095} {
         append text ", limits [dict get $case lim_lo] to [dict get $case lim_hi]"

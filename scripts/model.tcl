@@ -204,11 +204,12 @@ proc model::loop {parameters} {
                                      / ([lindex $supplies 2] - [lindex $supplies 0])}]
     dict set parameters vdd_fit [environment SIGNOFF_VDD]
 
-    # Sensed current at the corner temperature. The vdd pin carries the copy
-    # as well, which measure::sensed takes out. vdda is left out, because
-    # the integrator's DC point is not its running state.
+    # Sensed current and the parked sensor's own current at the corner
+    # temperature. The vdd pin carries the copy as well, which
+    # measure::sensed takes out.
     set i [fit::nearest $temps [environment SIGNOFF_TEMP]]
     dict set parameters iq [measure::sensed [lindex $ivdd $i]]
+    dict set parameters ia_mission [lindex $ivdda $i]
 
     return [list $parameters [list $temps $vref]]
 }
@@ -266,8 +267,8 @@ proc model::mirror {parameters} {
 
 proc model::card {parameters} {
     set text "* ENSOR as its Verilog-A model\n"
-    append text ".subckt ensor vdd vdda vddd vss vref vdds pulse\n"
-    append text "nmodel vdd vdda vddd vss vref vdds pulse ensor_model\n"
+    append text ".subckt ensor vdd vdda vddd vss vref vdds pulse sense_en\n"
+    append text "nmodel vdd vdda vddd vss vref vdds pulse sense_en ensor_model\n"
     append text ".ends ensor\n"
     append text ".model ensor_model ensor\n"
     foreach name [lsort [dict keys $parameters]] {

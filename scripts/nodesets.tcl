@@ -99,7 +99,8 @@ proc simulate {folder corner supply celsius guesses control} {
     lappend deck ".include [file join $root spice ensor.spice]"
     lappend deck "vsupply supply 0 $supply" "rvdd supply vdd 1" "rvdda supply vdda 1"
     lappend deck "vdigital digital 0 {vddd}" "rvddd digital vddd 1"
-    lappend deck "xdut vdd vdda vddd 0 vref vdds pulse ensor" "cvref vref 0 1p" "cpulse pulse 0 5f"
+    lappend deck "vsense sense_source 0 0" "rsense sense_source sense_en 50"
+    lappend deck "xdut vdd vdda vddd 0 vref vdds pulse sense_en ensor" "cvref vref 0 1p" "cpulse pulse 0 5f"
     dict for {node value} $guesses {
         lappend deck ".nodeset $node=$value"
     }

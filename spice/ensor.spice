@@ -2,8 +2,8 @@
 * ensor.spice  ENSOR top level above the leaf schematics
 * ============================================================================
 
-.subckt ensor vdd vdda vddd vss vref vdds pulse
-xloop vdd vdda vddd vss vref vdds pulse vgp vgp  ensor_open
+.subckt ensor vdd vdda vddd vss vref vdds pulse sense_en
+xloop vdd vdda vddd vss vref vdds pulse sense_en vgp vgp  ensor_open
 .ends ensor
 
 * ----------------------------------------------------------------------------
@@ -12,7 +12,7 @@ xloop vdd vdda vddd vss vref vdds pulse vgp vgp  ensor_open
 * ensor closes the loop on vgp. The two ports are separate only so that the
 * ota_loop bench can break it, as the mirror's two regulation ports are.
 
-.subckt ensor_open vdd vdda vddd vss vref vdds pulse vgp_ota vgp_legs
+.subckt ensor_open vdd vdda vddd vss vref vdds pulse sense_en vgp_ota vgp_legs
 
 * reference on the sensed rail
 xcore    vdds vss vgp_legs va vb vref vbn  ensor_core
@@ -21,7 +21,7 @@ xstartup vdds vss vb vbn                   ensor_startup
 
 * sensor
 xmirror     vdd vdda vss vdds iout vbn regulate regulate  ensor_mirror
-xintegrator vdda vss vddd iout vref vbn vdds pulse        ensor_integrator
+xintegrator vdda vss vddd iout vref vbn vdds pulse sense_en  ensor_integrator
 
 * wire loads between blocks
 xwire_vref  vref  vss  cparasitic c=40f

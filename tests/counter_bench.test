@@ -192,7 +192,7 @@ test fold-back-pairs {an odd list fails} -body {
 # ----------------------------------------------------------------------------
 
 test schedule-mid-period {every start and the reset fall half a period from a clock edge} -body {
-    set case [dict create name reset clock 4e6 win_sel 1 sink 0 sensor 1 lim_lo 1 lim_hi 4095 plan reset]
+    set case [dict create name reset clock 4e6 win_sel 1 sink 0 sensor 1 sense 1 lim_lo 1 lim_hi 4095 plan reset]
     set plan [counter_bench::schedule $case]
     set params [dict get $plan params]
     list [dict get $plan cycles] [dict get $plan windows] \
