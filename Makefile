@@ -16,8 +16,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
         integrator-rate lockout plots flow datasheet
 
+# Everything that a signoff run or sim reads: netlists, the counter library,
+# the model, the drawn blocks and their extracted companions
+BUILT   := netlists cosim model layout companions
+
 # Whole circuit at typical
-all: netlists cosim
+all: $(BUILT)
 	signoff sim $(CONFIG) function --corner $(CORNER)
 
 netlists: $(NETLISTS)
@@ -40,7 +44,7 @@ build/model/ensor.osdi: model/ensor.va
 
 # Pulse rate over the whole 0 to 0.7 mA range from the model, fitted by the
 # model bench at the typical corner
-model-records: netlists cosim model layout
+model-records: $(BUILT)
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/model/bench
 	tclsh scripts/model_records.tcl build/model/bench/spec/model/$(CORNER) build/model
 
@@ -91,7 +95,7 @@ datasheet: model-records
 
 # Plots from bench runs in build/plots, committed in doc/img. MODEL=1 adds
 # the model's rate sweep and fails without it.
-plots: netlists layout
+plots: $(BUILT)
 	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (Debian gnuplot-nox)" >&2; exit 1; }
 	tclsh scripts/plots.tcl $(if $(filter 1,$(MODEL)),--model $(MODEL_SWEEP))
 
@@ -108,48 +112,48 @@ runs: crossings drop-hot startup-offset overrange ratings integrator-rate lockou
 # block, so that make -k runs every block past a failing one
 crossings: $(CROSSING_BLOCKS:%=crossings-%)
 
-crossings-core: netlists layout companions
+crossings-core: $(BUILT)
 	signoff sim runs/crossings_core.toml core_tc --corner $(CROSSINGS) --out $(RUNS)/crossings_core
 
-crossings-ota: netlists layout companions
+crossings-ota: $(BUILT)
 	signoff sim runs/crossings_ota.toml ota_margin --corner $(CROSSINGS) --out $(RUNS)/crossings_ota
 
-crossings-startup: netlists layout companions
+crossings-startup: $(BUILT)
 	signoff sim runs/crossings_startup.toml startup_block --corner $(CROSSINGS) --out $(RUNS)/crossings_startup
 
-crossings-mirror: netlists layout
+crossings-mirror: $(BUILT)
 	signoff sim runs/crossings_mirror.toml drop --corner $(CROSSINGS) --out $(RUNS)/crossings_mirror
 
-crossings-integrator: netlists cosim layout
+crossings-integrator: $(BUILT)
 	signoff sim runs/crossings_integrator.toml count --samples 0 --corner $(CROSSINGS) --out $(RUNS)/crossings_integrator
 
 # Mirror drop where the sense device is weakest: fast, hot, 2.7 V
-drop-hot: netlists layout
+drop-hot: $(BUILT)
 	signoff sim signoff/ensor_mirror.toml drop --corner ff_125C_3v6 --at vdd=2.7 --out $(RUNS)/drop_hot
 
 # Start-up with 3 mV forced on the OTA's va input, both signs
-startup-offset: netlists layout companions
+startup-offset: $(BUILT)
 	signoff sim signoff/ensor_startup.toml startup_block --at offset=0.003,-0.003 --out $(RUNS)/startup_offset
 
 # Sensed current above full scale, and a 1 kohm short on vdds
-overrange: netlists cosim layout
+overrange: $(BUILT)
 	signoff sim signoff/ensor.toml count --samples 0 --at sink=0.2m,0.4m,0.7m --out $(RUNS)/overrange
 	signoff sim signoff/ensor.toml leak --at leak=1k --out $(RUNS)/short
 
 # Integrator alone at full scale, at the quiescent copy and above the rate cap
-integrator-rate: netlists
+integrator-rate: $(BUILT)
 	signoff sim runs/integrator.toml integrator_rate --at copy=1.6e-6,0.24e-6,4e-6 \
 	    --out $(RUNS)/integrator_rate -j 2
 
 # Sink past the rail lockout from 20 to 30 us, and pulses that no
 # comparator decision made, at start-up and around the sink
-lockout: netlists cosim layout
+lockout: $(BUILT)
 	signoff sim runs/lockout.toml lockout --corner tt_27C_3v3,ss_m40C_2v7,ff_125C_3v6 \
 	    --out $(RUNS)/lockout -j 2
 
 # Terminal voltages of every hv MOS at ff and 3.6 V, on the schematics. The
 # node list is written first from the same netlists that the run simulates.
-ratings: build/ratings/saves.spice
+ratings: $(BUILT) build/ratings/saves.spice
 	signoff sim $(CONFIG) ratings --schematic --corner ff_125C_3v6 -j 2 --out $(RUNS)/ratings
 
 build/ratings/saves.spice: $(NETLISTS) spice/ensor.spice benches/ratings.sp scripts/ratings.tcl
@@ -164,11 +168,11 @@ units:
 	tclsh tests/all.tcl
 
 # One bench at one corner: make sim BENCH=count
-sim: netlists cosim model
+sim: $(BUILT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Every configuration whole; the pending list is printed whatever the verdict
-signoff: netlists cosim model layout companions
+signoff: $(BUILT)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

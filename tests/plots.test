@@ -12,8 +12,6 @@ source [file join $root scripts plots.tcl]
 
 set scratch [makeDirectory plots_scratch]
 
-testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
-
 proc case {name} {
     return [file join $::cases $name]
 }
@@ -189,20 +187,20 @@ test corner-title-bad {a corner name of another form fails} -body {
 set bench_points [file join $scratch bench_points.dat]
 plots::write_points $bench_points {{17e-6 2.1e5} {84e-6 1.0e6}}
 
-test gnuplot-rate {the rate plot draws the bench points alone} -constraints gnuplot -body {
+test gnuplot-rate {the rate plot draws the bench points alone} -body {
     set out [file join $scratch rate.png]
     gnuplot -c plot/rate.gp $out $measure::gain_hz_per_a $bench_points bench
     png $out
 } -result 1
 
-test gnuplot-rate-model {the rate plot draws the model sweep with the bench points} -constraints gnuplot -body {
+test gnuplot-rate-model {the rate plot draws the model sweep with the bench points} -body {
     set out [file join $scratch rate_model.png]
     gnuplot -c plot/rate.gp $out $measure::gain_hz_per_a $bench_points bench \
         [case rate_sweep_test_input_line.dat]
     png $out
 } -result 1
 
-test gnuplot-rate-no-model {a missing model sweep makes gnuplot fail} -constraints gnuplot -body {
+test gnuplot-rate-no-model {a missing model sweep makes gnuplot fail} -body {
     gnuplot -c plot/rate.gp [file join $scratch rate_none.png] $measure::gain_hz_per_a \
         $bench_points bench [file join $scratch none.dat]
 } -returnCodes error -match glob -result {*none.dat*}
