@@ -151,10 +151,11 @@ lockout: $(BUILT)
 	signoff sim runs/lockout.toml lockout --corner tt_27C_3v3,ss_m40C_2v7,ff_125C_3v6 \
 	    --out $(RUNS)/lockout -j 2
 
-# Terminal voltages of every hv MOS at ff and 3.6 V, on the schematics. The
-# node list is written first from the same netlists that the run simulates.
+# Terminal voltages of every hv MOS, and every node's excursion beyond its
+# rails, at ff and 3.6 V and at ss and 2.7 V, on the schematics. The node
+# list is written first from the same netlists that the run simulates.
 ratings: $(BUILT) build/ratings/saves.spice
-	signoff sim $(CONFIG) ratings --schematic --corner ff_125C_3v6 -j 2 --out $(RUNS)/ratings
+	signoff sim $(CONFIG) ratings --schematic --corner ff_125C_3v6,ss_m40C_2v7 -j 2 --out $(RUNS)/ratings
 
 build/ratings/saves.spice: $(NETLISTS) spice/ensor.spice benches/ratings.sp scripts/ratings.tcl
 	tclsh scripts/ratings.tcl saves $@

@@ -5,6 +5,7 @@
 namespace eval ratings {
     variable root   [file normalize [file join [file dirname [info script]] ..]]
     variable rating 3.3
+    variable margin 0.3
     variable models {sg13_hv_nmos sg13_hv_pmos}
 }
 
@@ -179,8 +180,8 @@ proc ratings::nodes {devices} {
     return [lsort -unique $nodes]
 }
 
-proc ratings::write_saves {path devices} {
-    set nodes [nodes $devices]
+proc ratings::write_saves {path devices {more {}}} {
+    set nodes [lsort -unique [concat [nodes $devices] $more]]
     file mkdir [file dirname $path]
     set fh [open $path w]
     puts $fh "* [string repeat = 76]"
@@ -358,10 +359,219 @@ proc ratings::format_table {table} {
 }
 
 # ----------------------------------------------------------------------------
+# Node excursions beyond the rails
+# ----------------------------------------------------------------------------
+# The lower rail of every node is ground, the substrate. A node on the
+# drain or source of a PMOS has that device's well as its upper rail, and
+# the lowest of several wells counts. Any other node is held to the highest
+# supply given.
+
+# Every node of a leaf device below the top-level instances
+proc ratings::leaf_nodes {subcircuits instances {path ""} {ports {}} {nodes {}}} {
+    foreach instance $instances {
+        lassign $instance name net_list model
+        set name [expr {$path eq "" ? $name : "$path.$name"}]
+        set actual [lmap net $net_list {node $net $path $ports}]
+        if {[dict exists $subcircuits $model]} {
+            lassign [dict get $subcircuits $model] formal body
+            if {[llength $formal] != [llength $actual]} {
+                error "$name connects [llength $actual] nodes to $model, which has [llength $formal] ports"
+            }
+            set inner [dict create]
+            foreach port $formal net $actual {
+                dict set inner $port $net
+            }
+            set nodes [leaf_nodes $subcircuits $body $name $inner $nodes]
+        } else {
+            foreach net $actual {
+                if {$net ne "0"} { dict set nodes $net 1 }
+            }
+        }
+    }
+    return $nodes
+}
+
+# Node -> wells of the PMOS diffusions on it, empty where there is none
+proc ratings::rails {paths} {
+    lassign [read_netlists $paths] subcircuits top
+    set rails [dict create]
+    foreach net [dict keys [leaf_nodes $subcircuits $top]] {
+        dict set rails $net {}
+    }
+    if {[dict size $rails] == 0} {
+        error "no device nodes in [join $paths {, }]"
+    }
+    dict for {name device} [flatten $subcircuits $top] {
+        lassign $device model drain gate source bulk
+        if {$model ne "sg13_hv_pmos"} { continue }
+        foreach net [list $drain $source] {
+            if {$net ne "0" && $bulk ni [dict get $rails $net]} {
+                dict lappend rails $net $bulk
+            }
+        }
+    }
+    return $rails
+}
+
+# Per node: the largest excursion below ground and above its rail, each
+# with its time
+proc ratings::excursions {path rails supplies} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set fh [open $path]
+    set header [regexp -all -inline {\S+} [gets $fh]]
+    if {[llength $header] < 2 || [lindex $header 0] ne "time"} {
+        close $fh
+        error "$path has no header line starting with time"
+    }
+    set columns [dict create]
+    set index 0
+    foreach name $header {
+        if {$index > 0 && $name ne "time"} {
+            regexp {^v\((.*)\)$} $name -> name
+            dict set columns $name $index
+        }
+        incr index
+    }
+    set column {apply {{columns path net} {
+        if {![dict exists $columns $net]} {
+            error "$path has no column for node $net"
+        }
+        return [dict get $columns $net]
+    }}}
+    if {[llength $supplies] == 0} {
+        close $fh
+        error "no supply names the default rail"
+    }
+    if {[catch {
+        set supply_columns [lmap net $supplies {{*}$column $columns $path $net}]
+        set plan {}
+        dict for {net wells} $rails {
+            lappend plan [list $net [{*}$column $columns $path $net] \
+                [lmap well $wells {{*}$column $columns $path $well}]]
+        }
+    } message]} {
+        close $fh
+        error $message
+    }
+    set width [llength $header]
+    set worst [lrepeat [llength $plan] {0.0 0.0 0.0 0.0}]
+
+    set number 1
+    set rows 0
+    while {[gets $fh line] >= 0} {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} { continue }
+        if {[llength $fields] != $width} {
+            close $fh
+            error "$path line $number has [llength $fields] fields, expected $width"
+        }
+        foreach value $fields {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                close $fh
+                error "$path line $number: '$value' is not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        set supply [tcl::mathfunc::max {*}[lmap i $supply_columns {lindex $fields $i}]]
+        set slot 0
+        foreach entry $plan {
+            lassign $entry net at wells
+            set v [lindex $fields $at]
+            if {[llength $wells] == 0} {
+                set rail $supply
+            } else {
+                set rail [tcl::mathfunc::min {*}[lmap i $wells {lindex $fields $i}]]
+            }
+            lassign [lindex $worst $slot] below below_t above above_t
+            if {-$v > $below} {
+                lset worst $slot 0 [expr {-$v}]
+                lset worst $slot 1 $time
+            }
+            if {$v - $rail > $above} {
+                lset worst $slot 2 [expr {$v - $rail}]
+                lset worst $slot 3 $time
+            }
+            incr slot
+        }
+        incr rows
+    }
+    close $fh
+    if {$rows < 2} {
+        error "$path holds fewer than two points"
+    }
+
+    set result [dict create]
+    foreach entry $plan record $worst {
+        lassign $record below below_t above above_t
+        set wells [lindex $entry 2]
+        dict set result [lindex $entry 0] [dict create below $below below_t $below_t \
+            above $above above_t $above_t \
+            rail [expr {[llength [dict get $rails [lindex $entry 0]]] ? [join [dict get $rails [lindex $entry 0]] ,] : "supply"}]]
+    }
+    return $result
+}
+
+# Figures and rows, largest excursion first, then by name
+proc ratings::judge_excursions {excursions} {
+    set rows {}
+    set figures [dict create excursion_v 0.0 below_ground_v 0.0 above_rail_v 0.0]
+    set worst_node ""
+    dict for {net values} $excursions {
+        dict with values {}
+        set largest [expr {max($below, $above)}]
+        if {$below > [dict get $figures below_ground_v]} { dict set figures below_ground_v $below }
+        if {$above > [dict get $figures above_rail_v]} { dict set figures above_rail_v $above }
+        lappend rows [list $largest $net $below $below_t $above $above_t $rail]
+    }
+    set rows [lsort -dictionary -index 1 $rows]
+    set rows [lsort -real -decreasing -index 0 $rows]
+    if {[llength $rows] > 0} {
+        dict set figures excursion_v [lindex $rows 0 0]
+        set worst_node [lindex $rows 0 1]
+    }
+    return [list $figures $worst_node [lmap row $rows {lrange $row 1 end}]]
+}
+
+proc ratings::format_excursions {table} {
+    set lines [list [format "%-48s %7s %9s %7s %9s  %s" node below at_us above at_us rail]]
+    foreach row $table {
+        lassign $row net below below_t above above_t rail
+        lappend lines [format "%-48s %7.3f %9.3f %7.3f %9.3f  %s" \
+            $net $below [expr {1e6 * $below_t}] $above [expr {1e6 * $above_t}] $rail]
+    }
+    return [join $lines \n]
+}
+
+proc ratings::print_excursions {data netlists supplies} {
+    variable margin
+    set rails [rails $netlists]
+    lassign [judge_excursions [excursions $data $rails $supplies]] figures worst_node table
+    set fh [open [file join [file dirname $data] excursions.txt] w]
+    puts $fh [format_excursions $table]
+    close $fh
+    foreach row $table {
+        lassign $row net below below_t above above_t rail
+        if {max($below, $above) > $margin} {
+            puts [format "beyond %.1f V: %s, %.3f V below ground at %.3f us, %.3f V above %s at %.3f us" \
+                $margin $net $below [expr {1e6 * $below_t}] $above $rail [expr {1e6 * $above_t}]]
+        }
+    }
+    puts "excursion_node: $worst_node"
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 #   tclsh scripts/ratings.tcl saves FILE
 #   tclsh scripts/ratings.tcl report DATA ?PHASE START ...?
+#   tclsh scripts/ratings.tcl excursion DATA SUPPLY,... NETLIST ...
 # A relative DATA is read from $SIGNOFF_DIR when that is set, and the table
 # is written beside it as ratings.txt.
 
@@ -374,7 +584,7 @@ proc ratings::main {argv} {
                 error "saves needs one output file"
             }
             set devices [devices [sources]]
-            set count [write_saves [lindex $arguments 0] $devices]
+            set count [write_saves [lindex $arguments 0] $devices [dict keys [rails [sources]]]]
             puts "ratings: [dict size $devices] hv MOS, $count nodes -> [lindex $arguments 0]"
         }
         report {
@@ -403,6 +613,21 @@ proc ratings::main {argv} {
             dict for {name value} $figures {
                 puts [format "%s = %.6g" $name $value]
             }
+            print_excursions $data [sources] {vdd vdda}
+        }
+        excursion {
+            set netlists [lassign $arguments data supplies]
+            if {$data eq "" || $supplies eq "" || [llength $netlists] == 0} {
+                error "excursion needs a data file, the supplies and the netlists of the run"
+            }
+            set paths {}
+            foreach path [list $data {*}$netlists] {
+                if {[info exists ::env(SIGNOFF_DIR)] && [file pathtype $path] eq "relative"} {
+                    set path [file join $::env(SIGNOFF_DIR) $path]
+                }
+                lappend paths $path
+            }
+            print_excursions [lindex $paths 0] [lrange $paths 1 end] [split $supplies ,]
         }
         default {
             error "unknown command '$command'"

@@ -134,6 +134,62 @@ test extremes-no-header {a file without its header fails} -body {
 } -returnCodes error -match glob -result {*no header line*}
 
 # ----------------------------------------------------------------------------
+# Node excursions
+# ----------------------------------------------------------------------------
+# In the known file, out falls 0.45 V below ground at 2 us and rises 0.6 V
+# above the well of xb.xmp at 3 us, in, which only gates see, rises 0.5 V
+# above the supply at 2 us, and mid rises 0.2 V above the well of xa.xmp.
+
+set excursion_netlists [case ratings_top.sp ratings_cells.spice]
+
+test rails-known {a PMOS diffusion takes its well, a gate-only node none} -body {
+    set rails [ratings::rails $excursion_netlists]
+    list [dict get $rails out] [dict get $rails xdut.mid] [dict get $rails in] [lsort [dict keys $rails]]
+} -result {vdd vdd {} {in out vdd xdut.mid xdut.xa.mid xdut.xb.mid}}
+
+test excursions-known {out reads 0.45 V below ground and 0.6 V above its well} -body {
+    set values [ratings::excursions [case excursion_known.dat] [ratings::rails $excursion_netlists] vdd]
+    set out [dict get $values out]
+    set in [dict get $values in]
+    set mid [dict get $values xdut.mid]
+    list [near [dict get $out below] 0.45 1e-9] [near [dict get $out below_t] 2e-6 1e-12] \
+         [near [dict get $out above] 0.6 1e-9] [near [dict get $out above_t] 3e-6 1e-12] \
+         [near [dict get $in above] 0.5 1e-9] [near [dict get $mid above] 0.2 1e-9] \
+         [near [dict get $mid below] 0.0 1e-12]
+} -result {1 1 1 1 1 1 1}
+
+test excursions-judge {the largest excursion and its node, in both column orders} -body {
+    lmap file {excursion_known.dat excursion_swapped.dat} {
+        lassign [ratings::judge_excursions [ratings::excursions [case $file] \
+            [ratings::rails $excursion_netlists] vdd]] figures node table
+        list [format %.3f [dict get $figures excursion_v]] [format %.3f [dict get $figures below_ground_v]] \
+             [format %.3f [dict get $figures above_rail_v]] $node [lindex $table 1 0]
+    }
+} -result {{0.600 0.450 0.600 out in} {0.600 0.450 0.600 out in}}
+
+test excursions-missing-node {a node of the netlist with no column fails} -body {
+    ratings::excursions [case excursion_no_node.dat] [ratings::rails $excursion_netlists] vdd
+} -returnCodes error -match glob -result {*no column for node xdut.xb.mid}
+
+test excursions-missing-supply {a supply with no column fails} -body {
+    ratings::excursions [case excursion_known.dat] [ratings::rails $excursion_netlists] vdda
+} -returnCodes error -match glob -result {*no column for node vdda}
+
+test excursions-garbled {a value that is no number fails} -body {
+    ratings::excursions [case ratings_garbled.dat] [dict create g1 {}] vdd
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test excursions-missing {a missing data file fails} -body {
+    ratings::excursions [file join $scratch none.dat] [dict create g1 {}] vdd
+} -returnCodes error -match glob -result {no data file*}
+
+test cli-excursion {the command prints the largest excursion and its node} -body {
+    file copy -force [case excursion_known.dat] [file join $scratch excursion.dat]
+    exec tclsh [file join $here .. scripts ratings.tcl] excursion [file join $scratch excursion.dat] vdd \
+        {*}$excursion_netlists
+} -match glob -result {*beyond 0.3 V: out,*excursion_node: out*excursion_v = 0.6*}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
