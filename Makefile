@@ -18,7 +18,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Everything that a signoff run or sim reads: netlists, the counter library,
 # the model, the drawn blocks and their extracted companions
-BUILT   := netlists cosim model layout companions
+BUILT   := netlists cosim model layout companions build/mode/saves.spice
 
 # Whole circuit at typical
 all: $(BUILT)
@@ -58,15 +58,24 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	@test -s $@ || { echo "layout: $* wrote no $@" >&2; exit 1; }
 
-# Extracted netlists of the drawn core, OTA and start-up, which close the
-# loop around the block under test in each block's own configuration
-COMPANIONS := ensor_core ensor_ota ensor_startup
+# Extracted netlists of the drawn blocks. The core, OTA and start-up close
+# the loop around the block under test in each block's own configuration,
+# and all of them name the nodes that the mode bench keeps.
+COMPANIONS := $(DRAWN)
 
 companions: $(COMPANIONS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds build/xschem/%.spice
 	signoff extract signoff/$*.toml $*
 	@test -s $@ || { echo "companions: signoff extract wrote no $@" >&2; exit 1; }
+
+# Every node of the whole circuit as the sign-off run simulates it, drawn
+# blocks extracted and the rest from their schematics, for the mode bench
+MODE_CELLS := $(DRAWN:%=build/extracted/%.spice) \
+              $(addprefix build/xschem/,$(addsuffix .spice,$(filter-out $(DRAWN),$(CELLS))))
+
+build/mode/saves.spice: $(MODE_CELLS) spice/ensor.spice benches/mode.sp scripts/ratings.tcl
+	tclsh scripts/ratings.tcl saves $@ benches/mode.sp spice/ensor.spice $(MODE_CELLS)
 
 # Pictures of the drawn blocks for the documents, committed in doc/img
 pictures: layout

@@ -372,6 +372,83 @@ proc measure::function {path t0 cycles clock_hz} {
 }
 
 # ----------------------------------------------------------------------------
+# Mission mode
+# ----------------------------------------------------------------------------
+# Mode run: time, pulse, vdd pin current, vdda pin current, vref, sense_en.
+# The part is parked from power-up, counts from exit to entry and is parked
+# again until the end. The parked supply current and ripple are read over
+# [t0, t1]. A pulse while parked is false, and so is one that follows the
+# exit by less than half the counting period, since the integrator starts
+# from its reset level. vref may move by its counting ripple at each change.
+
+proc measure::peak_to_peak {times values t0 t1} {
+    set inside {}
+    foreach t $times v $values {
+        if {$t >= $t0 && $t <= $t1} { lappend inside $v }
+    }
+    if {[llength $inside] < 2} {
+        error "fewer than two points between $t0 and $t1 s"
+    }
+    return [expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}]
+}
+
+# Largest deviation over [t, t + span] from the mean over [t - span, t]
+proc measure::step_at {times values t span} {
+    set before [average $times $values [expr {$t - $span}] $t]
+    set largest 0.0
+    foreach time $times v $values {
+        if {$time >= $t && $time <= $t + $span} {
+            set largest [expr {max($largest, abs($v - $before))}]
+        }
+    }
+    return $largest
+}
+
+proc measure::mode {path supply t0 t1 exit entry {span 1e-6}} {
+    lassign [read_table $path 6] times pulse ivdd ivdda vref sense
+    require_span $times 0 [expr {$entry + $span}] "the record"
+    if {!($t0 < $t1 && $t1 <= $exit && $exit + $span < $entry)} {
+        error "windows out of order: parked $t0 to $t1, exit $exit, entry $entry"
+    }
+
+    set edges [rising_edges $times $pulse [expr {0.5 * $supply}]]
+    set parked 0
+    set counting {}
+    foreach edge $edges {
+        if {$edge <= $exit || $edge > $entry} {
+            incr parked
+        } else {
+            lappend counting $edge
+        }
+    }
+    if {[llength $counting] < 3} {
+        error "[llength $counting] pulses while counting, at least 3 are needed"
+    }
+    set period [expr {([lindex $counting end] - [lindex $counting 1]) / ([llength $counting] - 2)}]
+    set early 0
+    foreach edge $counting {
+        if {$edge - $exit < 0.5 * $period} { incr early }
+    }
+
+    set total [lmap a $ivdd b $ivdda {expr {$a + $b}}]
+    set current [average $times $total $t0 $t1]
+    if {$current <= 0} {
+        error "parked supply current is $current A"
+    }
+    set step [expr {max([step_at $times $vref $exit $span], [step_at $times $vref $entry $span])}]
+
+    return [list mission_iq_ua [expr {1e6 * $current}] \
+                 mission_ripple_mv [expr {1e3 * [peak_to_peak $times $vref $t0 $t1]}] \
+                 mission_pulses $parked \
+                 exit_early_pulses $early \
+                 mode_false_pulses [expr {$parked + $early}] \
+                 exit_first_pulse_us [expr {1e6 * ([lindex $counting 0] - $exit)}] \
+                 counting_period_us [expr {1e6 * $period}] \
+                 counting_ripple_mv [expr {1e3 * [peak_to_peak $times $vref [expr {$exit + $span}] $entry]}] \
+                 mode_vref_step_mv [expr {1e3 * $step}]]
+}
+
+# ----------------------------------------------------------------------------
 # Integrator
 # ----------------------------------------------------------------------------
 # Integrator alone: time, iin, pulse, vth, h, en. The ramp of iin is timed
@@ -486,7 +563,7 @@ proc measure::main {argv} {
         }
     }
     switch -- $kind {
-        tc - line - psrr - settle - pm - iq - pulses - count - function - rate {
+        tc - line - psrr - settle - pm - iq - pulses - count - function - rate - mode {
             set figures [$kind {*}$files]
         }
         default {

@@ -185,7 +185,7 @@ proc ratings::write_saves {path devices {more {}}} {
     file mkdir [file dirname $path]
     set fh [open $path w]
     puts $fh "* [string repeat = 76]"
-    puts $fh "* [file tail $path]  Nodes of every hv MOS for the rating run"
+    puts $fh "* [file tail $path]  Nodes of every device for a rating run"
     puts $fh "* [string repeat = 76]"
     puts $fh "* Written by scripts/ratings.tcl from the netlists of the run."
     puts $fh ""
@@ -569,7 +569,7 @@ proc ratings::print_excursions {data netlists supplies} {
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-#   tclsh scripts/ratings.tcl saves FILE
+#   tclsh scripts/ratings.tcl saves FILE ?DECK NETLIST ...?
 #   tclsh scripts/ratings.tcl report DATA ?PHASE START ...?
 #   tclsh scripts/ratings.tcl excursion DATA SUPPLY,... NETLIST ...
 # A relative DATA is read from $SIGNOFF_DIR when that is set, and the table
@@ -580,12 +580,16 @@ proc ratings::main {argv} {
     set arguments [lassign $argv command]
     switch -- $command {
         saves {
-            if {[llength $arguments] != 1} {
-                error "saves needs one output file"
+            set netlists [lassign $arguments path]
+            if {$path eq ""} {
+                error "saves needs an output file"
             }
-            set devices [devices [sources]]
-            set count [write_saves [lindex $arguments 0] $devices [dict keys [rails [sources]]]]
-            puts "ratings: [dict size $devices] hv MOS, $count nodes -> [lindex $arguments 0]"
+            if {[llength $netlists] == 0} {
+                set netlists [sources]
+            }
+            set devices [devices $netlists]
+            set count [write_saves $path $devices [dict keys [rails $netlists]]]
+            puts "ratings: [dict size $devices] hv MOS, $count nodes -> $path"
         }
         report {
             set phases [lassign $arguments data]

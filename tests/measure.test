@@ -381,6 +381,57 @@ test rate-columns {a record of another bench fails} -body {
 # Command line
 # ----------------------------------------------------------------------------
 
+# ----------------------------------------------------------------------------
+# Mission mode
+# ----------------------------------------------------------------------------
+# The known record is parked at 30 uA with 0.2 mV of ripple, counts four
+# pulses 2 us apart from 32 us with 1 mV of ripple, and steps vref by
+# 0.5 mV at the exit at 30 us and by 0.3 mV at the entry at 40 us.
+
+proc mode_case {name} {
+    return [measure::mode [case $name] 1.2 25e-6 30e-6 30e-6 40e-6]
+}
+
+test mode-known {parked current, ripple, counting period and the exit step} -body {
+    set figures [mode_case mode_known.dat]
+    list [near [figure $figures mission_iq_ua] 30.0 1e-9] [near [figure $figures mission_ripple_mv] 0.2 1e-9] \
+         [figure $figures mission_pulses] [figure $figures mode_false_pulses] \
+         [near [figure $figures counting_period_us] 2.0 1e-9] [near [figure $figures exit_first_pulse_us] 2.005 1e-9] \
+         [near [figure $figures counting_ripple_mv] 1.0 1e-9] [near [figure $figures mode_vref_step_mv] 0.5 1e-9]
+} -result {1 1 0 0 1 1 1 1}
+
+test mode-both-orders {the larger step is taken whether it comes at the exit or the entry} -body {
+    lmap name {mode_known.dat mode_entry_worse.dat} {
+        format %.3f [figure [mode_case $name] mode_vref_step_mv]
+    }
+} -result {0.500 0.500}
+
+test mode-false-pulses {a pulse soon after the exit and one while parked are both false} -body {
+    set figures [mode_case mode_false_pulses.dat]
+    list [figure $figures mission_pulses] [figure $figures exit_early_pulses] [figure $figures mode_false_pulses] \
+         [near [figure $figures counting_period_us] 2.0 1e-9]
+} -result {1 1 2 1}
+
+test mode-no-counting {a run that never counts fails} -body {
+    mode_case mode_no_counting.dat
+} -returnCodes error -match glob -result {0 pulses while counting*}
+
+test mode-missing {a missing record fails} -body {
+    measure::mode [file join $scratch none.dat] 1.2 25e-6 30e-6 30e-6 40e-6
+} -returnCodes error -match glob -result {no data file*}
+
+test mode-garbled {a value that is no number fails} -body {
+    measure::mode [case mode_garbled.dat] 1.2 25e-6 30e-6 30e-6 40e-6
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test mode-columns {a record of another bench fails} -body {
+    measure::mode [case line_1p5mv.dat] 1.2 25e-6 30e-6 30e-6 40e-6
+} -returnCodes error -match glob -result {*columns, expected 6}
+
+test mode-order {windows out of order fail} -body {
+    measure::mode [case mode_known.dat] 1.2 25e-6 31e-6 30e-6 40e-6
+} -returnCodes error -match glob -result {windows out of order*}
+
 test cli-unknown {an unknown measurement exits non-zero} -body {
     exec tclsh [file join $here .. benches measure.tcl] gain [case line_1p5mv.dat]
 } -returnCodes error -match glob -result {*unknown measurement*}
