@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim model model-records layout companions pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
-        integrator-rate lockout plots flow datasheet
+        integrator-rate lockout ramp plots flow datasheet
 
 # Everything that a signoff run or sim reads: netlists, the counter library,
 # the model, the drawn blocks and their extracted companions
@@ -115,7 +115,7 @@ plots: $(BUILT)
 CROSSINGS := ss_m40C_3v6,ss_125C_2v7,ff_m40C_3v6,ff_125C_2v7,ss_m40C_2v7_bcs,ff_125C_3v6_wcs
 RUNS      := build/runs
 
-runs: crossings drop-hot startup-offset overrange ratings integrator-rate lockout
+runs: crossings drop-hot startup-offset overrange ratings integrator-rate lockout ramp
 
 # Each block's shortest bench at the crossings of the ranges, one target a
 # block, so that make -k runs every block past a failing one
@@ -168,6 +168,10 @@ ratings: $(BUILT) build/ratings/saves.spice
 
 build/ratings/saves.spice: $(NETLISTS) spice/ensor.spice benches/ratings.sp scripts/ratings.tcl
 	tclsh scripts/ratings.tcl saves $@
+
+# Whole circuit from a 1 ms supply ramp when cold, at both supply ends
+ramp: $(BUILT)
+	signoff sim runs/ramp.toml ramp --corner ss_m40C_2v7,ff_m40C_3v6 -j 2 --out $(RUNS)/ramp
 
 # Counter through the stock ORFS flow into build/flow, with its slack and
 # routing figures

@@ -362,9 +362,11 @@ proc ratings::format_table {table} {
 # Node excursions beyond the rails
 # ----------------------------------------------------------------------------
 # The lower rail of every node is ground, the substrate. A node on the
-# drain or source of a PMOS has that device's well as its upper rail, and
-# the lowest of several wells counts. Any other node is held to the highest
-# supply given.
+# drain or source of a PMOS whose well is a supply pin has that pin as its
+# upper rail, the lowest of several counting, and any other node is held to
+# the highest supply given. A well that is an inner node (a pair's tail, the
+# logic rail) is no supply, so a diffusion above it is reported apart as
+# above_well_v.
 
 # Every node of a leaf device below the top-level instances
 proc ratings::leaf_nodes {subcircuits instances {path ""} {ports {}} {nodes {}}} {
@@ -448,15 +450,23 @@ proc ratings::excursions {path rails supplies} {
         set supply_columns [lmap net $supplies {{*}$column $columns $path $net}]
         set plan {}
         dict for {net wells} $rails {
-            lappend plan [list $net [{*}$column $columns $path $net] \
-                [lmap well $wells {{*}$column $columns $path $well}]]
+            set pins {}
+            set inner {}
+            foreach well $wells {
+                if {[string first . $well] < 0} {
+                    lappend pins [{*}$column $columns $path $well]
+                } else {
+                    lappend inner [{*}$column $columns $path $well]
+                }
+            }
+            lappend plan [list $net [{*}$column $columns $path $net] $pins $inner]
         }
     } message]} {
         close $fh
         error $message
     }
     set width [llength $header]
-    set worst [lrepeat [llength $plan] {0.0 0.0 0.0 0.0}]
+    set worst [lrepeat [llength $plan] {0.0 0.0 0.0 0.0 0.0}]
 
     set number 1
     set rows 0
@@ -479,14 +489,18 @@ proc ratings::excursions {path rails supplies} {
         set supply [tcl::mathfunc::max {*}[lmap i $supply_columns {lindex $fields $i}]]
         set slot 0
         foreach entry $plan {
-            lassign $entry net at wells
+            lassign $entry net at pins inner
             set v [lindex $fields $at]
-            if {[llength $wells] == 0} {
+            if {[llength $pins] == 0} {
                 set rail $supply
             } else {
-                set rail [tcl::mathfunc::min {*}[lmap i $wells {lindex $fields $i}]]
+                set rail [tcl::mathfunc::min {*}[lmap i $pins {lindex $fields $i}]]
             }
-            lassign [lindex $worst $slot] below below_t above above_t
+            set well $rail
+            if {[llength $inner] > 0} {
+                set well [expr {min($rail, [tcl::mathfunc::min {*}[lmap i $inner {lindex $fields $i}]])}]
+            }
+            lassign [lindex $worst $slot] below below_t above above_t over_well
             if {-$v > $below} {
                 lset worst $slot 0 [expr {-$v}]
                 lset worst $slot 1 $time
@@ -494,6 +508,9 @@ proc ratings::excursions {path rails supplies} {
             if {$v - $rail > $above} {
                 lset worst $slot 2 [expr {$v - $rail}]
                 lset worst $slot 3 $time
+            }
+            if {$v - $well > $over_well} {
+                lset worst $slot 4 [expr {$v - $well}]
             }
             incr slot
         }
@@ -506,11 +523,12 @@ proc ratings::excursions {path rails supplies} {
 
     set result [dict create]
     foreach entry $plan record $worst {
-        lassign $record below below_t above above_t
-        set wells [lindex $entry 2]
-        dict set result [lindex $entry 0] [dict create below $below below_t $below_t \
-            above $above above_t $above_t \
-            rail [expr {[llength [dict get $rails [lindex $entry 0]]] ? [join [dict get $rails [lindex $entry 0]] ,] : "supply"}]]
+        lassign $record below below_t above above_t over_well
+        set net [lindex $entry 0]
+        set pins [lmap well [dict get $rails $net] {expr {[string first . $well] < 0 ? $well : [continue]}}]
+        dict set result $net [dict create below $below below_t $below_t \
+            above $above above_t $above_t over_well $over_well \
+            rail [expr {[llength $pins] ? [join $pins ,] : "supply"}]]
     }
     return $result
 }
@@ -518,14 +536,15 @@ proc ratings::excursions {path rails supplies} {
 # Figures and rows, largest excursion first, then by name
 proc ratings::judge_excursions {excursions} {
     set rows {}
-    set figures [dict create excursion_v 0.0 below_ground_v 0.0 above_rail_v 0.0]
+    set figures [dict create excursion_v 0.0 below_ground_v 0.0 above_rail_v 0.0 above_well_v 0.0]
     set worst_node ""
     dict for {net values} $excursions {
         dict with values {}
         set largest [expr {max($below, $above)}]
         if {$below > [dict get $figures below_ground_v]} { dict set figures below_ground_v $below }
         if {$above > [dict get $figures above_rail_v]} { dict set figures above_rail_v $above }
-        lappend rows [list $largest $net $below $below_t $above $above_t $rail]
+        if {$over_well > [dict get $figures above_well_v]} { dict set figures above_well_v $over_well }
+        lappend rows [list $largest $net $below $below_t $above $above_t $rail $over_well]
     }
     set rows [lsort -dictionary -index 1 $rows]
     set rows [lsort -real -decreasing -index 0 $rows]
@@ -537,11 +556,11 @@ proc ratings::judge_excursions {excursions} {
 }
 
 proc ratings::format_excursions {table} {
-    set lines [list [format "%-48s %7s %9s %7s %9s  %s" node below at_us above at_us rail]]
+    set lines [list [format "%-48s %7s %9s %7s %9s %7s  %s" node below at_us above at_us well rail]]
     foreach row $table {
-        lassign $row net below below_t above above_t rail
-        lappend lines [format "%-48s %7.3f %9.3f %7.3f %9.3f  %s" \
-            $net $below [expr {1e6 * $below_t}] $above [expr {1e6 * $above_t}] $rail]
+        lassign $row net below below_t above above_t rail over_well
+        lappend lines [format "%-48s %7.3f %9.3f %7.3f %9.3f %7.3f  %s" \
+            $net $below [expr {1e6 * $below_t}] $above [expr {1e6 * $above_t}] $over_well $rail]
     }
     return [join $lines \n]
 }

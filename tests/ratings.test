@@ -167,6 +167,14 @@ test excursions-judge {the largest excursion and its node, in both column orders
     }
 } -result {{0.600 0.450 0.600 out in} {0.600 0.450 0.600 out in}}
 
+test excursions-inner-well {a diffusion above an inner well is reported apart, not against the supply} -body {
+    set netlists [case excursion_top.sp excursion_cells.spice]
+    set rails [ratings::rails $netlists]
+    lassign [ratings::judge_excursions [ratings::excursions [case excursion_well.dat] $rails vdd]] figures node table
+    list [dict get $rails out] [format %.3f [dict get $figures excursion_v]] \
+         [format %.3f [dict get $figures above_well_v]] [lrange [lsearch -inline -index 0 $table out] 5 6]
+} -result {xdut.tail 0.000 0.500 {supply 0.5}}
+
 test excursions-missing-node {a node of the netlist with no column fails} -body {
     ratings::excursions [case excursion_no_node.dat] [ratings::rails $excursion_netlists] vdd
 } -returnCodes error -match glob -result {*no column for node xdut.xb.mid}
