@@ -35,6 +35,7 @@ tester reads the supply current of the reference as a number.
          ensor_counter ◄── clk, rst_n, start, win_sel, lim_lo, lim_hi
                 └──► count, done, pass, over
     vdda ──► regulation amplifier, integrator, comparator
+    sense_en ──► integrator (counting or mission mode)
 
 The five analog blocks use the kit's sg13_hv MOS. The core, OTA, start-up and
 mirror are drawn, and every figure below marked extracted comes from their
@@ -80,7 +81,18 @@ The analog top cell ``ensor`` has the pins below.
    * - pulse
      - output
      - vddd levels
-     - one pulse per integrator reset
+     - one pulse per integrator reset, low in mission mode
+   * - sense_en
+     - input
+     - vddd levels
+     - high for counting mode, low for mission mode
+
+In counting mode the integrator and comparator run and ``pulse`` follows the
+sensed current. In mission mode the sensor is parked: the integrator is
+held in reset, the comparator, the hold-off and their bias are off and
+``pulse`` is low, while the mirror stays in the supply path. A tester
+raises ``sense_en`` before it counts, and the first pulse follows one full
+integration from the reset level.
 
 The counter ``ensor_counter`` has the ports below. It resets asynchronously
 and releases synchronously, and the pulse input is asynchronous.

@@ -21,12 +21,35 @@ reads the supply current of the reference as a number.
    (MIM, reset switch, comparator,
     reset drive, hold-off ramp, lockout,
     output stage on vddd)
-             │ pulse
+             │ pulse          ▲ sense_en (vddd levels, shifted inside)
              ▼
       ensor_counter ◄── clk, rst_n, start, win_sel, lim_lo, lim_hi
              └──► count, done, pass, over
  vdda ──► regulation amplifier, integrator, comparator
 ```
+
+The top cell `ensor` has the pins below.
+
+| Pin | Direction | Range | Use |
+|---|---|---|---|
+| vdd | supply | 2.7 to 3.6 V | sensed supply, through the mirror |
+| vdda | supply | 2.7 to 3.6 V | sensor supply, tied to vdd on chip, a pin of its own for test |
+| vddd | supply | 1.08 to 1.32 V | pulse output stage and counter |
+| vss | ground | 0 V | |
+| vref | output | 0.6 V | reference output, gate loads only (1 pF in every bench) |
+| vdds | inout | vdd - 0.25 V or more | sensed rail, for a bench sink and later loads |
+| pulse | output | vddd levels | one pulse per integrator reset, low in mission mode |
+| sense_en | input | vddd levels | high: counting mode; low: mission mode |
+
+The part has two modes. In counting mode (sense_en high) the integrator and
+comparator run and pulse follows the sensed current, as a tester uses it.
+In mission mode (sense_en low) the sensor is parked: the integrator is held
+in reset, the comparator, the hold-off and their bias are off and pulse is
+low, while the mirror stays in the supply path, so vref carries no
+comparator ripple. The DC and AC benches (tc, spread, line, psrr, ota_loop)
+run in mission mode, and the pulse benches (iq, count, function, startup,
+dcstart, leak) in counting mode. The mode bench enters and leaves mission
+mode while the part runs.
 
 The five analog leaf cells are xschem schematics in `xschem/`. The top level
 above them is `spice/ensor.spice`, the counter is `rtl/ensor_counter.sv`, the
