@@ -19,7 +19,7 @@ rvdds    supply  vdds  1
 
 xcore     vdds 0 vgp va vb vref vbn  ensor_core
 xota      vdds 0 va vb vgp vbn       ensor_ota
-xstartup  vdds 0 vb vbn              ensor_startup
+xstartup  vdds 0 vgp vb vbn          ensor_startup
 
 cvref   vref  0  1p
 
@@ -27,7 +27,8 @@ cvref   vref  0  1p
 .nodeset v(vref)=0.6 v(va)=0.6 v(vb)=0.6 v(vbn)=0.78 v(vgp)={vdd-1.16}
 + v(xota.n1)={vdd-0.8} v(xota.g1)={vdd-0.76} v(xota.vbp)={vdd-1.16}
 + v(xota.tail)=1.38 v(xota.f1)=0.39 v(xota.f2)=0.39 v(xota.vcn)=1.12
-+ v(xota.nz)={vdd-1.16} v(xstartup.det)=0.19 v(xstartup.vst)={vdd-1.03}
++ v(xota.nz)={vdd-1.16} v(xstartup.det)=0.15 v(xstartup.vst)={vdd-0.85}
++ v(xstartup.kick)={vdd-0.35} v(xstartup.hys)={vdd-0.4} v(xstartup.kx)={vdd-1.75}
 
 * ----------------------------------------------------------------------------
 * Two sweeps outward from 27 C

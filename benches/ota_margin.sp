@@ -18,7 +18,7 @@ rvdds    supply  vdds  1
 
 xcore     vdds 0 vgp_legs va vb vref vbn  ensor_core
 xota      vdds 0 va vb vgp_ota vbn        ensor_ota
-xstartup  vdds 0 vb vbn                   ensor_startup
+xstartup  vdds 0 vgp_legs vb vbn          ensor_startup
 
 cvref   vref  0  1p
 
@@ -26,14 +26,20 @@ cvref   vref  0  1p
 vinject  vgp_legs  vgp_ota  dc 0 ac 1
 iinject  0         vgp_ota  dc 0 ac 0
 
-* Starting guesses near the cold solution, where Newton iteration is hardest.
-* The typical and hot corners converge from them too.
-.nodeset v(vref)=0.6 v(va)=0.71 v(vb)=0.71 v(vbn)=0.87
-+ v(vgp_legs)={vdd-1.19} v(vgp_ota)={vdd-1.19}
-+ v(xota.n1)={vdd-0.89} v(xota.g1)={vdd-0.85} v(xota.vbp)={vdd-1.19}
-+ v(xota.tail)=1.59 v(xota.f1)=0.37 v(xota.f2)=0.37 v(xota.vcn)=1.17
-+ v(xota.nz)={vdd-1.19} v(xcore.vcp)={vdd-1.8} v(xcore.ve)=0.67
-+ v(xstartup.det)=0.17 v(xstartup.vst)={vdd-0.94}
+* Starting guesses at the cold solution at 2.7 V and at the typical one
+* above. Newton iteration reaches the hot corner from the typical guesses
+* but not from the cold ones, and the slow cold corner only from its own.
+.nodeset v(vref)=0.6 v(va)={vdd < 3 ? 0.71 : 0.6} v(vb)={vdd < 3 ? 0.71 : 0.6}
++ v(vbn)={vdd < 3 ? 0.87 : 0.78} v(xcore.ve)={vdd < 3 ? 0.67 : 0.53}
++ v(vgp_legs)={vdd < 3 ? vdd-1.19 : vdd-1.16} v(vgp_ota)={vdd < 3 ? vdd-1.19 : vdd-1.16}
++ v(xota.n1)={vdd < 3 ? vdd-0.89 : vdd-0.8} v(xota.g1)={vdd < 3 ? vdd-0.85 : vdd-0.76}
++ v(xota.vbp)={vdd < 3 ? vdd-1.19 : vdd-1.16} v(xota.nz)={vdd < 3 ? vdd-1.19 : vdd-1.16}
++ v(xota.tail)={vdd < 3 ? 1.59 : 1.38} v(xota.vcn)={vdd < 3 ? 1.17 : 1.12}
++ v(xota.f1)={vdd < 3 ? 0.37 : 0.39} v(xota.f2)={vdd < 3 ? 0.37 : 0.39}
++ v(xcore.vcp)={vdd < 3 ? vdd-1.8 : vdd-1.7}
++ v(xstartup.det)=0.15 v(xstartup.vst)={vdd < 3 ? vdd-0.87 : vdd-0.85}
++ v(xstartup.kick)={vdd < 3 ? vdd-0.5 : vdd-0.35} v(xstartup.hys)={vdd < 3 ? vdd-0.33 : vdd-0.4}
++ v(xstartup.kx)={vdd < 3 ? vdd-1.8 : vdd-1.75}
 
 * ----------------------------------------------------------------------------
 * Loop gain from both injections
@@ -43,6 +49,11 @@ iinject  0         vgp_ota  dc 0 ac 0
 * frequency.
 
 .control
+* The drawn blocks come back from extraction without selft=0 on their
+* npn13G2 instances, so self-heating is switched off here for every one, as
+* the schematics do, before the first analysis.
+alterparam npn13g2 selft=0
+reset
 save vgp_legs vgp_ota vinject#branch
 ac dec 20 1 1g
 let voltage_gain = -v(vgp_ota) / v(vgp_legs)

@@ -17,7 +17,7 @@ xloop vdd vdda vddd vss vref vdds pulse sense_en vgp vgp  ensor_open
 * reference on the sensed rail
 xcore    vdds vss vgp_legs va vb vref vbn  ensor_core
 xota     vdds vss va vb vgp_ota vbn        ensor_ota
-xstartup vdds vss vb vbn                   ensor_startup
+xstartup vdds vss vgp_legs vb vbn          ensor_startup
 
 * sensor
 xmirror     vdd vdda vss vdds iout vbn regulate regulate  ensor_mirror
