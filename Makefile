@@ -13,7 +13,7 @@ CROSSING_BLOCKS := core ota startup mirror integrator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim model model-records layout companions pictures nodesets units signoff pending test sim clean \
-        runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
+        runs crossings $(CROSSING_BLOCKS:%=crossings-%) crossings-startup-cold sink-step drop-hot startup-offset overrange ratings \
         integrator-rate lockout plots flow datasheet
 
 # Everything that a signoff run or sim reads: netlists, the counter library,
@@ -106,7 +106,7 @@ plots: $(BUILT)
 CROSSINGS := ss_m40C_3v6,ss_125C_2v7,ff_m40C_3v6,ff_125C_2v7,ss_m40C_2v7_bcs,ff_125C_3v6_wcs
 RUNS      := build/runs
 
-runs: crossings drop-hot startup-offset overrange ratings integrator-rate lockout
+runs: crossings crossings-startup-cold sink-step drop-hot startup-offset overrange ratings integrator-rate lockout
 
 # Each block's shortest bench at the crossings of the ranges, one target a
 # block, so that make -k runs every block past a failing one
@@ -120,6 +120,12 @@ crossings-ota: $(BUILT)
 
 crossings-startup: $(BUILT)
 	signoff sim runs/crossings_startup.toml startup_block --corner $(CROSSINGS) --out $(RUNS)/crossings_startup
+
+# Start-up at ff, -40 C and 3.6 V with typ and wcs passives, where the
+# release once ran a limit cycle; the bcs case is among the crossings
+crossings-startup-cold: $(BUILT)
+	signoff sim runs/crossings_startup_cold.toml startup_block --corner ff_m40C_3v6_typ,ff_m40C_3v6_wcs \
+	    --at temp=-40 --samples 10 --out $(RUNS)/crossings_startup_cold -j 2
 
 crossings-mirror: $(BUILT)
 	signoff sim runs/crossings_mirror.toml drop --corner $(CROSSINGS) --out $(RUNS)/crossings_mirror
@@ -139,6 +145,12 @@ startup-offset: $(BUILT)
 overrange: $(BUILT)
 	signoff sim signoff/ensor.toml count --samples 0 --at sink=0.2m,0.4m,0.7m --out $(RUNS)/overrange
 	signoff sim signoff/ensor.toml leak --at leak=1k --out $(RUNS)/short
+
+# Whole circuit through a 67 uA sink step at ff, -40 C and 3.6 V with bcs,
+# typ and wcs passives, counting
+sink-step: $(BUILT)
+	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6,ff_m40C_3v6_typ,ff_m40C_3v6_wcs \
+	    --samples 10 --out $(RUNS)/sink_step -j 2
 
 # Integrator alone at full scale, at the quiescent copy and above the rate cap
 integrator-rate: $(BUILT)

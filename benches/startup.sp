@@ -34,7 +34,7 @@ cpulse  pulse 0  5f
 .control
 alterparam npn13g2 selft=0
 reset
-save vref pulse
+save vref pulse xdut.xloop.xstartup.det
 tran 10n 40u
 set wr_singlescale
 set wr_vecnames
@@ -44,6 +44,9 @@ wrdata startup.dat v(vref)
 meas tran first_pulse when v(pulse)=0.5 rise=1
 let first_pulse_us = 1e6 * first_pulse
 echo "first_pulse_us = $&first_pulse_us"
+
+* Start-up released at the end: det back at its clamp level
+meas tran det_released_v avg v(xdut.xloop.xstartup.det) from=39u to=40u
 .endc
 
 .end
