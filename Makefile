@@ -119,7 +119,8 @@ crossings-ota: $(BUILT)
 	signoff sim runs/crossings_ota.toml ota_margin --corner $(CROSSINGS) --out $(RUNS)/crossings_ota
 
 crossings-startup: $(BUILT)
-	signoff sim runs/crossings_startup.toml startup_block --corner $(CROSSINGS) --out $(RUNS)/crossings_startup
+	signoff sim runs/crossings_startup.toml startup_block --corner $(CROSSINGS) --samples 10 \
+	    --out $(RUNS)/crossings_startup -j 2
 
 # Start-up at ff, -40 C and 3.6 V with typ and wcs passives, where the
 # release once ran a limit cycle; the bcs case is among the crossings

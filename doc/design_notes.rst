@@ -184,7 +184,204 @@ the extracted start-up in the block bench and none is built.
 A threshold that tracks the core's own state without slowing the release
 when hot needs a reference current that does not follow the supply, which
 the start-up does not have. The case stays open and is listed in
-``signoff/pending``.
+``signoff/pending``. The start-up of note 2.8 replaces this one.
+
+2.8 Release by a ratio of core currents
+---------------------------------------
+
+The start-up of note 2.7 is replaced. Its release now compares two of the
+core's own currents, so that the threshold moves with the core instead of
+with the supply. The replica leg MR, on the leg gates vgp, pulls ``det`` up
+with a fixed fraction of a leg current, and eight npn13G2 units QR, their
+bases on vb beside Q1, pull it down with eight times the current of a Q1
+unit. The ratio of a leg current to a Q1 unit current is 8 (1 + I(R2) /
+I(R1)), set by R2/R1 and the emitter ratio alone: 25.3 to 25.4 at -40 C
+and 14.3 to 14.5 at 125 C at all three sign-off corners (bench replicas
+beside the extracted core and OTA, 2026-12-24). With MR at about a
+nineteenth of a leg, the bipolars sink five times the pull-up when cold and
+ten times when hot. In the false state of finding 3 the leg carries current
+while the diodes carry picoamperes, so ``det`` stays high and the start-up
+keeps injecting.
+
+The devices and the reason for each size are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Device
+     - Size
+     - Role
+   * - MR
+     - hv PMOS 1u/25u
+     - replica leg, W/L a twentieth of MPA's; the narrow width gives about
+       a nineteenth; 25 um2 keeps the load on vgp small
+   * - MRH, MSW
+     - 1u/25u, 2u/1u
+     - a second replica, switched in while ``kick`` is low, so the release
+       needs twice the pull-up (hysteresis)
+   * - QR[7:0]
+     - 8 npn13G2
+     - replica diodes, drawn at the pitch of the core's array
+   * - MCL
+     - hv NMOS 8u/1u
+     - clamps ``det`` at 0.14 to 0.17 V, so QR does not saturate deeply
+   * - MS1, MS2, MS3
+     - 2u/20u, 0.5u/200u, 0.5u/40u
+     - weak pull-up of 3 to 20 nA that holds ``det`` high with the core off
+   * - CK
+     - MIM 10 x 10 um, 150 fF
+     - couples ``det`` to the supply ramp, so injection starts early
+   * - MKB, MKD, MKV
+     - 2u/1u, 2u/4u, 2u/4u
+     - inject into vb and copy the injection 1:1 into vbn, as before
+   * - MKC
+     - hv NMOS 2u/1u
+     - cascode, gate on vgp, so that MKB's drain idles near vgp less a
+       threshold instead of near vdds
+
+The release margin is measured in ``benches/startup_block.sp``. With the
+core running, a switch holds ``det`` at the level of vb from 40 us, where
+MKB has no gate drive, and its meter reads the current that the bipolars
+sink beyond the pull-up. A second drawn start-up, with vb at 0 and
+``kick`` held at vdds as after release, has its ``det`` held at the same
+level and reads the pull-up alone. The margin is the sink over the pull-up,
+at least 3. The extracted start-up with the extracted core and OTA gives
+the figures below (``signoff run signoff/ensor_startup.toml``, commit
+900232a, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Pull-up, nA
+     - Sink, nA
+     - Margin
+     - Start-up, us
+   * - tt, -40 C
+     - 145.8
+     - 794
+     - 5.45
+     - 10.9
+   * - tt, 125 C
+     - 133.2
+     - 1351
+     - 10.15
+     - 12.8
+   * - ss, -40 C
+     - 126.3
+     - 721
+     - 5.71
+     - 13.8
+   * - ss, 125 C
+     - 117.5
+     - 1224
+     - 10.42
+     - 16.0
+   * - ff, -40 C
+     - 166.9
+     - 883
+     - 5.29
+     - 9.2
+   * - ff, 125 C
+     - 150.6
+     - 1505
+     - 9.99
+     - 10.3
+
+Once released, the start-up draws the clamp current, which is the sink
+less the pull-up, plus the weak reference: about 1 uA more than before at
+27 C. The base currents of QR load vb, and vref moves by -0.1 to -1 mV
+against the start-up of note 2.7 (block bench, no mismatch).
+
+2.9 Late injection from the weak pull-up
+----------------------------------------
+
+The weak pull-up alone, with MS3 at a quarter of MS1, raised ``det`` only
+slowly through the collector capacitance of the eight bipolars. At ss,
+-40 C and 2.7 V injection began 14 us after the ramp start and the block
+bench settled in 24.0 us (start-up schematic, core and OTA extracted). A
+37.5 fF MIM from vdds to ``det`` brought it to 13.9 us, because ``det`` now
+follows the ramp. The drawn 150 fF (note 2.10) gives 13.8 us there, and a
+1 ms ramp still starts during the ramp at every corner.
+
+2.10 Slow release when hot
+--------------------------
+
+With ten times margin at 125 C, the bipolars beat the pull-up while the
+legs were still weak. At ss, 125 C and 2.7 V ``det`` fell at 11 us with
+vgp 0.25 V above its final level, and the core then closed the gap at the
+OTA's small-signal rate. The changes below were run in the block bench
+(start-up schematic, core and OTA extracted, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Start-up
+     - ss, 125 C, us
+   * - MR at 2u/50u, MS3 0.5u/80u, 37.5 fF, no hysteresis
+     - 17.96
+   * - with MRH and MSW, the pull-up doubled while injecting
+     - 17.37
+   * - pull-up four times, MKV 3:1 into vbn, 96 fF
+     - 14.72
+   * - the same with the MKC cascode of note 2.12
+     - 15.36
+
+The last two were not kept, for the reason in note 2.11. The drawn
+start-up keeps the doubled pull-up, which leaves a margin of 2.5 or more
+during injection, and takes 150 fF of coupling.
+
+2.11 Early release when the mirror switches on
+----------------------------------------------
+
+On the whole circuit vdds stays near 0 V until the sense device conducts
+and then rises to 1.6 V within 1 us, near 5 us into the ramp. With MKV at
+3:1 the coupled ``det`` pumped vbn to 0.8 V, the OTA pulled vgp to 0.6 V,
+the core overshot and the bipolars released. The OTA then swung vgp back
+to the rail, the core collapsed, and ``det`` rose again only through the
+weak pull-up: 18.5 us at ss, 125 C and 2.7 V on the schematics, against
+18.15 us for the start-up of note 2.7 in the same run. MKV at 2:1 gave
+18.8 us. MKV at 1:1 gave 17.7 us, and with 150 fF of coupling 17.35 us.
+
+2.12 Injection device above the gate rating
+-------------------------------------------
+
+Once released, ``det`` sits at the clamp level of 0.16 V and ``kick`` idles
+0.13 V below vdds, because MKD carries only leakage. MKB's gate-drain
+voltage was then 3.31 V at ff, 125 C and 3.6 V (block bench). The cascode
+MKC, its gate on vgp, now holds MKB's drain near vgp less a threshold. In
+the block bench at ff and 3.6 V, over the ramp and after it, no start-up
+device sees more than 2.92 V gate-source or gate-drain (MCL, 2.92 V
+gate-drain against vdds).
+
+2.13 Replica bases on va
+------------------------
+
+With the bipolars' bases on va, which the injection into vb does not
+raise, the release would follow the legs' own effect on the core. Their
+base currents then loaded the Q2 side through R1, and vref rose by 0.4 to
+3.2 mV against the start-up of note 2.7, while the start-up at ss, 125 C
+was no faster (17.49 against 17.75 us). The bases stay on vb, where the
+shift is -0.1 to -1 mV.
+
+2.14 OTA bench without a Newton point
+-------------------------------------
+
+The OTA's own bench (``benches/ota_margin.sp``) lost its operating point
+at ff and 125 C with the new start-up. Its deck had left self-heating on,
+so the extracted bipolars gave NaN in their thermal limiter, and Newton
+iteration from guesses at the cold solution, which had reached the hot
+corner through gmin stepping before, failed and fell back to a transient.
+The deck now switches self-heating off as the others do, and takes its
+guesses at the cold solution at 2.7 V and at the typical one above. The
+three sign-off corners then converge by Newton iteration (55.4 deg at ff,
+63.0 at tt, 71.1 at ss). Once released, ``kick``, ``hys`` and ``kx`` float
+and take their levels from leakage and the 1 Tohm shunts, as ``kick`` did
+in note 2.6, and the guesses that ``make nodesets`` writes now hold all
+three.
 
 3 Sensing mirror
 ================
