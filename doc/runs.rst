@@ -115,6 +115,62 @@ corners in the order of the table: 16.5, 16.4, 12.6, 13.3 and 14.3 us and
 again no settling at -40 C, and 16.2, 18.5, 11.9, 13.6, 15.4 and 14.7 us at
 125 C. The other rows were not run again.
 
+The start-up of design note 2.8, which releases on a ratio of the core's
+own currents, was run on 2026-12-24 on commit 14baac7 (circuits of commit
+900232a) with ``make crossings-startup`` and ``make crossings-startup-cold``
+(``runs/crossings_startup_cold.toml``, ff, -40 C and 3.6 V with typ and wcs
+passives). Start-up, core and OTA are extracted. Each corner ran at both
+temperature ends without mismatch, and 10 mismatch samples ran at the
+corner's own temperature. The table gives the nominal figure, then the
+range over the samples in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Release margin (3)
+     - Start-up, us (20)
+     - Start-up, us, other end
+   * - ss, -40 C, 3.6 V
+     - 5.31 (4.90 to 5.75)
+     - 11.7 (11.6 to 11.9)
+     - 14.5 at 125 C
+   * - ss, 125 C, 2.7 V
+     - 10.42 (9.87 to 11.45)
+     - 16.0 (15.6 to 16.3)
+     - 13.8 at -40 C
+   * - ff, -40 C, 3.6 V, bcs
+     - 5.29 (4.89 to 5.74)
+     - 9.2 (9.2 to 9.3)
+     - 10.3 at 125 C
+   * - ff, -40 C, 3.6 V, typ
+     - 5.21 (4.81 to 5.65)
+     - 9.9 (9.8 to 10.1)
+     - not run
+   * - ff, -40 C, 3.6 V, wcs
+     - 5.12 (4.72 to 5.55)
+     - 10.8 (10.7 to 11.0)
+     - not run
+   * - ff, 125 C, 2.7 V
+     - 10.53 (9.98 to 11.57)
+     - 11.4 (11.3 to 11.7)
+     - 11.3 at -40 C
+   * - ss, -40 C, 2.7 V, bcs
+     - 5.80 (5.37 to 6.28)
+     - 12.3 (12.2 to 12.4)
+     - 12.6 at 125 C
+   * - ff, 125 C, 3.6 V, wcs
+     - 9.66 (9.13 to 10.60)
+     - 13.3 (13.1 to 13.7)
+     - 10.8 at -40 C
+
+Every case settles, the limit cycle at ff, -40 C is gone, and the smallest
+margin is 4.72, in a wcs sample at ff, -40 C and 3.6 V. The margin at the
+other temperature end of each corner is 5.12 to 5.71 when cold and 9.89 to
+10.65 when hot, without mismatch. The final output lies within 3.5% of
+0.6 V in every run. The case is no longer listed in ``signoff/pending``.
+
 3 Device ratings
 ================
 
