@@ -18,6 +18,10 @@ rvdds    supply  vdds  1
 vdigital digital 0  pwl(0 0 5u {vddd})
 rvddd    digital vddd  1
 
+* Counting mode: sense_en follows vddd through 2 ns edges and 10 kohm
+venable  enable  0  pwl(0 0 5u 0 5.002u {vddd})
+renable  enable  sense_en  10k
+
 * ----------------------------------------------------------------------------
 * Bias and threshold
 * ----------------------------------------------------------------------------
@@ -42,7 +46,7 @@ cvth     vth   0    6.8p
 
 icopy    vdda  iin  pwl(0 0 5u 0 6u {copy})
 
-xdut     vdda 0 vddd iin vth vbn vdds pulse  ensor_integrator
+xdut     vdda 0 vddd iin vth vbn vdds pulse sense_en  ensor_integrator
 
 cpulse   pulse 0  5f
 
