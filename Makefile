@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim model model-records layout companions pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) drop-hot startup-offset overrange ratings \
-        integrator-rate lockout ramp plots flow datasheet
+        integrator-rate lockout ramp plots flow datasheet dcstart-nodesets
 
 # Everything that a signoff run or sim reads: netlists, the counter library,
 # the model, the drawn blocks and their extracted companions
@@ -87,6 +87,11 @@ pictures: layout
 # Operating-point guesses for the DC and AC benches, committed in benches/
 nodesets: netlists
 	tclsh scripts/nodesets.tcl
+
+# Guesses for the counting DC point of the dcstart bench, committed in
+# benches/, from the netlists that sign-off simulates
+dcstart-nodesets: $(BUILT)
+	tclsh scripts/dcstart_nodesets.tcl
 
 # ----------------------------------------------------------------------------
 # Datasheet

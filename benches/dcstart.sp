@@ -4,17 +4,20 @@
 * ============================================================================
 
 .include spice/ensor.spice
-.include benches/nodesets_corner.spice
+.include benches/nodesets_dcstart.spice
 
 .param sink = 0
 
 * ----------------------------------------------------------------------------
 * Supplies, steady
 * ----------------------------------------------------------------------------
+* The meters read the current into the vdd and vdda pins.
 
 vsupply  supply  0     {vdd}
-rvdd     supply  vdd   1
-rvdda    supply  vdda  1
+rvdd     supply  vdd_feed   1
+vmeter   vdd_feed  vdd  0
+rvdda    supply  vdda_feed  1
+vmetera  vdda_feed vdda  0
 vdigital digital 0     {vddd}
 rvddd    digital vddd  1
 
@@ -31,16 +34,17 @@ xdut  vdd vdda vddd 0 vref vdds pulse sense_en ensor
 cvref   vref  0  1p
 cpulse  pulse 0  5f
 
-* Bench sink on the sensed rail, none for the row (67 uA gives 80 uA sensed)
+* Bench sink on the sensed rail: none, or 67 uA for 80 uA sensed
 isink   vdds  0  {sink}
 
 * ----------------------------------------------------------------------------
 * Transient from the operating point
 * ----------------------------------------------------------------------------
-* The starting guesses let Newton iteration find the DC point, where every
-* gate between the comparator and the reset switch sits at mid-rail. The
-* transient op is cut to 10 ns, so that a failed Newton solution cannot hand
-* the run a settled start-up instead.
+* Newton iteration finds the DC point from the guesses of make
+* dcstart-nodesets. The reset loop's Schmitt transfer puts that point on
+* its middle branch, so the transient must leave it. The transient op is
+* cut to 10 ns: a failed Newton solution then starts the run from a
+* reference that has not started, which measure.tcl rejects.
 
 * The drawn blocks come back from extraction without selft=0 on their
 * npn13G2 instances, so self-heating is switched off here for every one, as
@@ -49,12 +53,13 @@ isink   vdds  0  {sink}
 alterparam npn13g2 selft=0
 reset
 optran 1 1 1 1n 10n 0
-save pulse xdut.xloop.xintegrator.h xdut.xloop.xintegrator.rst xdut.xloop.xintegrator.en
+save pulse vref vmeter#branch vmetera#branch
 tran 10n 40u
+
+let isupply = i(vmeter) + i(vmetera)
 set wr_singlescale
 set wr_vecnames
-wrdata dcstart.dat v(pulse)
-wrdata dcstart_nodes.dat v(xdut.xloop.xintegrator.h) v(xdut.xloop.xintegrator.rst) v(xdut.xloop.xintegrator.en)
+wrdata dcstart.dat v(pulse) isupply v(vref)
 .endc
 
 .end

@@ -283,6 +283,33 @@ proc measure::pulses {path t0 t1 supply} {
     return [list pulses $count]
 }
 
+# Run from the DC point: time, pulse, supply current, vref. The first point
+# must be the Newton solution, whose vref lies within tolerance of its
+# running value at the end. A fallback to a short transient op leaves the
+# reference still starting there. The supply current is that of the DC
+# point, and the pulses are counted over [t0, t1].
+proc measure::dcstart {path supply t0 t1 {span 10e-6} {tolerance 3e-3}} {
+    lassign [read_table $path 4] times pulse current vref
+    require_span $times 0 $t1 "the record"
+    set start [lindex $vref 0]
+    set running [average $times $vref [expr {$t1 - $span}] $t1]
+    set offset [expr {abs($start - $running)}]
+    if {$offset > $tolerance} {
+        error [format "vref starts %.1f mV from its running %.4f V: no settled operating point" \
+            [expr {1e3 * $offset}] $running]
+    }
+    set dc_current [lindex $current 0]
+    if {$dc_current <= 0} {
+        error "supply current at the operating point is $dc_current A"
+    }
+    set count 0
+    foreach edge [rising_edges $times $pulse [expr {0.5 * $supply}]] {
+        if {$edge >= $t0 && $edge <= $t1} { incr count }
+    }
+    return [list pulses $count dc_supply_ua [expr {1e6 * $dc_current}] \
+                 vref_start_mv [expr {1e3 * $offset}]]
+}
+
 # Pulse rate and sensed current over one interval
 proc measure::rate_point {times pulse ivdd t0 t1 level} {
     set edges {}
@@ -544,6 +571,56 @@ proc measure::first_between {times start end} {
 }
 
 # ----------------------------------------------------------------------------
+# Comparator path
+# ----------------------------------------------------------------------------
+# Open-loop sweep: time, iin, pulse, vth. iin rises through vth until turn
+# and falls after it. The rising trip is iin at the first rising pulse edge
+# before turn, and the falling trip iin at the last falling edge after it.
+
+proc measure::falling_edges {times values level} {
+    set edges {}
+    set n [llength $times]
+    for {set i 1} {$i < $n} {incr i} {
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$v0 >= $level && $v1 < $level} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            lappend edges [expr {$t0 + ($t1 - $t0) * ($v0 - $level) / ($v0 - $v1)}]
+        }
+    }
+    return $edges
+}
+
+proc measure::hysteresis {path supply turn} {
+    lassign [read_table $path 4] times iin pulse vth
+    require_span $times 0 $turn "the sweep"
+    set level [expr {0.5 * $supply}]
+
+    set rises [lmap edge [rising_edges $times $pulse $level] {
+        if {$edge < $turn} { set edge } else { continue }
+    }]
+    set falls [lmap edge [falling_edges $times $pulse $level] {
+        if {$edge > $turn} { set edge } else { continue }
+    }]
+    if {[llength $rises] == 0} {
+        error "no rising trip before $turn s"
+    }
+    if {[llength $falls] == 0} {
+        error "no falling trip after $turn s"
+    }
+    set rising  [interpolate $times $iin [lindex $rises 0]]
+    set falling [interpolate $times $iin [lindex $falls end]]
+    set threshold [average $times $vth [lindex $times 0] [lindex $times end]]
+
+    return [list hysteresis_mv [expr {1e3 * ($rising - $falling)}] \
+                 rising_trip_mv [expr {1e3 * $rising}] \
+                 falling_trip_mv [expr {1e3 * $falling}] \
+                 rising_offset_mv [expr {1e3 * ($rising - $threshold)}] \
+                 trip_edges [expr {[llength $rises] + [llength $falls]}]]
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 # tclsh benches/measure.tcl KIND FILE ?ARG ...?, where a relative FILE is
@@ -563,7 +640,7 @@ proc measure::main {argv} {
         }
     }
     switch -- $kind {
-        tc - line - psrr - settle - pm - iq - pulses - count - function - rate - mode {
+        tc - line - psrr - settle - pm - iq - pulses - count - function - rate - mode - hysteresis - dcstart {
             set figures [$kind {*}$files]
         }
         default {

@@ -432,6 +432,160 @@ test mode-order {windows out of order fail} -body {
     measure::mode [case mode_known.dat] 1.2 25e-6 31e-6 30e-6 40e-6
 } -returnCodes error -match glob -result {windows out of order*}
 
+# ----------------------------------------------------------------------------
+# Comparator path
+# ----------------------------------------------------------------------------
+# iin rises from 0.5 to 0.7 V over 0 to 20 us and falls back to 0.3 V by
+# 40 us, 10 mV/us up and 20 mV/us down. The pulse is high while the path is
+# latched, between the trips given in volts.
+
+proc write_sweep {path rise fall {extra {}} {vth 0.6}} {
+    set fh [open $path w]
+    puts $fh " time            iin             pulse           vth"
+    set high 0
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-8}]
+        if {$t <= 20e-6} {
+            set v [expr {0.5 + 1e4 * $t}]
+            if {$v >= $rise} { set high 1 }
+        } else {
+            set v [expr {0.7 - 2e4 * ($t - 20e-6)}]
+            if {$v <= $fall} { set high 0 }
+        }
+        set level [expr {$high ? 1.2 : 0.0}]
+        foreach {t0 t1} $extra {
+            if {$t >= $t0 && $t < $t1} { set level [expr {1.2 - $level}] }
+        }
+        puts $fh [format " %.12e  %.6e  %.6e  %.6e" $t $v $level $vth]
+    }
+    close $fh
+}
+
+test hysteresis-known {trips at 600 and 470 mV give 130 mV} -body {
+    set path [file join $scratch sweep_known.dat]
+    write_sweep $path 0.600 0.470
+    set f [measure::hysteresis $path 1.2 20e-6]
+    list [near [figure $f hysteresis_mv] 130 0.2] [near [figure $f rising_trip_mv] 600 0.2] \
+         [near [figure $f falling_trip_mv] 470 0.2] [near [figure $f rising_offset_mv] 0 0.2] \
+         [figure $f trip_edges]
+} -result {1 1 1 1 2}
+
+test hysteresis-offset {a rising trip 12 mV below vth shows as its offset} -body {
+    set path [file join $scratch sweep_offset.dat]
+    write_sweep $path 0.588 0.500
+    set f [measure::hysteresis $path 1.2 20e-6]
+    list [near [figure $f hysteresis_mv] 88 0.2] [near [figure $f rising_offset_mv] -12 0.2]
+} -result {1 1}
+
+test hysteresis-sign {a falling trip above the rising one gives a negative figure} -body {
+    set path [file join $scratch sweep_sign.dat]
+    write_sweep $path 0.600 0.650
+    near [figure [measure::hysteresis $path 1.2 20e-6] hysteresis_mv] -50 0.2
+} -result 1
+
+test hysteresis-chatter-rising {a second edge after the rising trip leaves the first one} -body {
+    set path [file join $scratch sweep_chatter_up.dat]
+    write_sweep $path 0.600 0.470 {10.2e-6 10.3e-6}
+    set f [measure::hysteresis $path 1.2 20e-6]
+    list [near [figure $f rising_trip_mv] 600 0.2] [figure $f trip_edges]
+} -result {1 3}
+
+test hysteresis-chatter-falling {a release and a refire before the last fall leave the last one} -body {
+    set path [file join $scratch sweep_chatter_down.dat]
+    write_sweep $path 0.600 0.470 {25.0e-6 25.1e-6}
+    set f [measure::hysteresis $path 1.2 20e-6]
+    list [near [figure $f falling_trip_mv] 470 0.2] [figure $f trip_edges]
+} -result {1 3}
+
+test hysteresis-no-rise {a path that never fires fails} -body {
+    set path [file join $scratch sweep_no_rise.dat]
+    write_sweep $path 0.800 0.470
+    measure::hysteresis $path 1.2 20e-6
+} -returnCodes error -match glob -result {no rising trip*}
+
+test hysteresis-no-fall {a path that never releases fails} -body {
+    set path [file join $scratch sweep_no_fall.dat]
+    write_sweep $path 0.600 0.200
+    measure::hysteresis $path 1.2 20e-6
+} -returnCodes error -match glob -result {no falling trip*}
+
+test hysteresis-short {a record that ends before the turn fails} -body {
+    set path [file join $scratch sweep_short.dat]
+    write_sweep $path 0.600 0.470
+    measure::hysteresis $path 1.2 50e-6
+} -returnCodes error -match glob -result {the sweep covers*}
+
+test hysteresis-missing {a missing record fails} -body {
+    measure::hysteresis [file join $scratch none.dat] 1.2 20e-6
+} -returnCodes error -match glob -result {no data file*}
+
+test hysteresis-garbled {a value that is no number fails} -body {
+    measure::hysteresis [case hysteresis_garbled.dat] 1.2 20e-6
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test hysteresis-columns {a record of another bench fails} -body {
+    measure::hysteresis [case line_1p5mv.dat] 1.2 20e-6
+} -returnCodes error -match glob -result {*columns, expected 4}
+
+# ----------------------------------------------------------------------------
+# Run from the DC point
+# ----------------------------------------------------------------------------
+# 200 kHz pulses from 1 us, 140 uA at the start falling to 30 uA, and vref
+# starting at v0 and settling to 0.6 V by 5 us
+
+proc write_dcstart {path v0} {
+    set fh [open $path w]
+    puts $fh " time            pulse           isupply         vref"
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-8}]
+        set phase [expr {fmod($t, 5e-6)}]
+        set level [expr {$t > 1e-6 && $phase < 0.5e-6 ? 1.2 : 0.0}]
+        set current [expr {$t < 1e-8 ? 140e-6 : 30e-6}]
+        set v [expr {$t < 5e-6 ? $v0 + (0.6 - $v0) * $t / 5e-6 : 0.6}]
+        puts $fh [format " %.12e  %.6e  %.6e  %.6e" $t $level $current $v]
+    }
+    close $fh
+}
+
+test dcstart-known {pulses in the window and the DC supply current} -body {
+    set path [file join $scratch dcstart_known.dat]
+    write_dcstart $path 0.6005
+    set f [measure::dcstart $path 1.2 10e-6 40e-6]
+    list [figure $f pulses] [near [figure $f dc_supply_ua] 140 0.01] [near [figure $f vref_start_mv] 0.5 0.01]
+} -result {6 1 1}
+
+test dcstart-unsettled {a start from a reference still rising fails} -body {
+    set path [file join $scratch dcstart_unsettled.dat]
+    write_dcstart $path 0.12
+    measure::dcstart $path 1.2 10e-6 40e-6
+} -returnCodes error -match glob -result {vref starts 480.0 mV from*}
+
+test dcstart-low {a start 5 mV low fails as a start 5 mV high does} -body {
+    set low [file join $scratch dcstart_low.dat]
+    set high [file join $scratch dcstart_high.dat]
+    write_dcstart $low 0.595
+    write_dcstart $high 0.605
+    list [catch {measure::dcstart $low 1.2 10e-6 40e-6}] [catch {measure::dcstart $high 1.2 10e-6 40e-6}]
+} -result {1 1}
+
+test dcstart-short {a record that ends before the window fails} -body {
+    set path [file join $scratch dcstart_short.dat]
+    write_dcstart $path 0.6
+    measure::dcstart $path 1.2 10e-6 50e-6
+} -returnCodes error -match glob -result {the record covers*}
+
+test dcstart-missing {a missing record fails} -body {
+    measure::dcstart [file join $scratch none.dat] 1.2 10e-6 40e-6
+} -returnCodes error -match glob -result {no data file*}
+
+test dcstart-garbled {a value that is no number fails} -body {
+    measure::dcstart [case hysteresis_garbled.dat] 1.2 10e-6 40e-6
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test dcstart-columns {a record of another bench fails} -body {
+    measure::dcstart [case line_1p5mv.dat] 1.2 10e-6 40e-6
+} -returnCodes error -match glob -result {*columns, expected 4}
+
 test cli-unknown {an unknown measurement exits non-zero} -body {
     exec tclsh [file join $here .. benches measure.tcl] gain [case line_1p5mv.dat]
 } -returnCodes error -match glob -result {*unknown measurement*}
