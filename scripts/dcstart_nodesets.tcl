@@ -163,17 +163,41 @@ proc bisect {source target raise_on_positive low high steps} {
     return $lines
 }
 
+# The committed guesses hold at no sink. The sink is stepped up from zero
+# with the loop held, from the held solution at no sink, and the last point
+# of that sweep gives the guesses.
+proc loaded {folder corner sink start guesses} {
+    set step [expr {$sink / 20.0}]
+    simulate $folder $corner [concat [whole $corner 0] [holds $start]] $guesses \
+        [list "dc isink 0 $sink $step" "set wr_singlescale" "set wr_vecnames" "wrdata loaded.dat all"]
+    set fh [open [file join $folder loaded.dat]]
+    set rows [split [string trim [read $fh]] \n]
+    close $fh
+    set names [regexp -all -inline {\S+} [lindex $rows 0]]
+    set last [regexp -all -inline {\S+} [lindex $rows end]]
+    if {[llength $names] != [llength $last] || [llength $rows] < 21} {
+        error "the sink sweep in $folder did not reach $sink A"
+    }
+    set values [dict create]
+    foreach node $names value $last {
+        if {[regexp {^xdut\.(?:xloop\.(?:x[a-z]+\.)?)?[a-z][a-z0-9_]*$} $node]} {
+            dict set values $node $value
+        }
+    }
+    return $values
+}
+
 # ----------------------------------------------------------------------------
 # One corner and sink
 # ----------------------------------------------------------------------------
 # Every node of the reset loop is held by a source. The integrator alone is
 # solved that way first, and gives the guesses of its other nodes; the
 # reference and the mirror start from the committed guesses of make
-# nodesets. Each stage is then solved in turn from the switch back to iin:
+# nodesets, stepped to the sink where there is one. Each stage is then solved in turn from the switch back to iin:
 # rst passes the copy current, and each input makes its stage's output
 # source carry no current. The loop, closed again, must converge from there.
 
-proc solve {name corner sink} {
+proc solve {name corner sink {unloaded {}}} {
     global work chain
     set folder [file join $work $name[expr {$sink > 0 ? "_sink" : ""}]]
     set start {rst 0.6 sb 1.0 s 1.0 n1 1.5 cmp 1.0 out2 1.0 xb 0.8 iin 0.6}
@@ -192,11 +216,16 @@ proc solve {name corner sink} {
         set previous $stage
     }
     lappend control op "print all"
+    set guesses [dict merge [seed $name] $integrator]
+    if {$sink > 0} {
+        set guesses [loaded [file join $folder loaded] $corner $sink $start [dict merge $guesses $unloaded]]
+    }
     set forced [solution [simulate [file join $folder forced] $corner \
-        [concat [whole $corner $sink] [holds $start]] [dict merge [seed $name] $integrator] $control]]
+        [concat [whole $corner $sink] [holds $start]] $guesses $control]]
 
-    return [solution [simulate [file join $folder closed] $corner [whole $corner $sink] $forced \
+    set closed [solution [simulate [file join $folder closed] $corner [whole $corner $sink] $forced \
         {op "print all"}]]
+    return [list $forced $closed]
 }
 
 # ----------------------------------------------------------------------------
@@ -205,13 +234,19 @@ proc solve {name corner sink} {
 
 set solved [dict create]
 dict for {name corner} $corners {
+    set unloaded {}
     foreach sink $sinks {
-        if {[catch {solve $name $corner $sink} result]} {
+        if {[catch {solve $name $corner $sink $unloaded} result]} {
             puts stderr "dcstart_nodesets: $name, sink $sink: $result"
             exit 1
         }
-        dict set solved $name,$sink $result
+        lassign $result forced closed
+        if {$sink == 0} {
+            set unloaded $forced
+        }
+        dict set solved $name,$sink $closed
         puts "dcstart_nodesets: $name, sink $sink solved"
+        flush stdout
     }
 }
 
