@@ -81,6 +81,12 @@ C {lab_pin.sym} 180 1200 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 220 1230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 220 1200 0 1 {name=l40 lab=vss}
 T {1 uA keeps parked vlg under 3.3 V at ff} 290 1188 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1340 0 0 {name=MPRP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 1 {name=l339 lab=pr}
+C {lab_pin.sym} 180 1340 0 0 {name=l340 lab=m}
+C {lab_pin.sym} 220 1310 0 1 {name=l341 lab=vlg}
+C {lab_pin.sym} 220 1340 0 1 {name=l342 lab=vlg}
+T {holds pr at vlg when parked: an unbiased diode left no Newton point} 290 1328 0 0 0.18 0.18 {}
 T {----------------------------------------} 760 -320 0 0 0.22 0.22 {}
 T {Comparator} 760 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 760 -280 0 0 0.22 0.22 {}
