@@ -411,13 +411,13 @@ C {lab_pin.sym} 4420 -230 0 1 {name=l239 lab=pulseb}
 C {lab_pin.sym} 4380 -200 0 0 {name=l240 lab=rst}
 C {lab_pin.sym} 4420 -170 0 1 {name=l241 lab=g7}
 C {lab_pin.sym} 4420 -200 0 1 {name=l242 lab=vss}
-T {pulseb = nand(rst, lkb), held high in lockout} 4490 -212 0 0 0.18 0.18 {}
+T {pulseb = nand(rst, lkb, sense_en), held high in lockout and while parked} 4490 -212 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -60 0 0 {name=MO1M l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4420 -90 0 1 {name=l243 lab=g7}
+C {lab_pin.sym} 4420 -90 0 1 {name=l243 lab=g8}
 C {lab_pin.sym} 4380 -60 0 0 {name=l244 lab=lkb}
 C {lab_pin.sym} 4420 -30 0 1 {name=l245 lab=vss}
 C {lab_pin.sym} 4420 -60 0 1 {name=l246 lab=vss}
-T {series with MO1N, lkb gates the output} 4490 -72 0 0 0.18 0.18 {}
+T {foot of the stack, so lkb's drift with vlg couples into vss and not into a floating node} 4490 -72 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4400 80 0 0 {name=MO1P l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4420 50 0 1 {name=l247 lab=vddd}
 C {lab_pin.sym} 4380 80 0 0 {name=l248 lab=rst}
@@ -442,6 +442,18 @@ C {lab_pin.sym} 4380 500 0 0 {name=l260 lab=pulseb}
 C {lab_pin.sym} 4420 530 0 1 {name=l261 lab=pulse}
 C {lab_pin.sym} 4420 500 0 1 {name=l262 lab=vddd}
 T {same as MO2N} 4490 488 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4400 640 0 0 {name=MO1E l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 610 0 1 {name=l900 lab=g7}
+C {lab_pin.sym} 4380 640 0 0 {name=l901 lab=sense_en}
+C {lab_pin.sym} 4420 670 0 1 {name=l902 lab=g8}
+C {lab_pin.sym} 4420 640 0 1 {name=l903 lab=vss}
+T {middle of the stack: sense_en at its own vddd levels gates the output} 4490 628 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 780 0 0 {name=MO1S l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 750 0 1 {name=l904 lab=vddd}
+C {lab_pin.sym} 4380 780 0 0 {name=l905 lab=sense_en}
+C {lab_pin.sym} 4420 810 0 1 {name=l906 lab=pulseb}
+C {lab_pin.sym} 4420 780 0 1 {name=l907 lab=vddd}
+T {holds pulse low while parked, through the vddd ramp too, whatever rst does; same as MO1P} 4490 768 0 0 0.18 0.18 {}
 T {----------------------------------------} 4960 -320 0 0 0.22 0.22 {}
 T {Mode level shifter} 4960 -300 0 0 0.22 0.22 {}
 T {----------------------------------------} 4960 -280 0 0 0.22 0.22 {}
