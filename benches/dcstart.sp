@@ -45,6 +45,13 @@ isink   vdds  0  {sink}
 * its middle branch, so the transient must leave it. The transient op is
 * cut to 10 ns: a failed Newton solution then starts the run from a
 * reference that has not started, which measure.tcl rejects.
+*
+* The run integrates by the trapezoidal rule, which grows a mode exactly
+* where the circuit does (its stability region is the left half-plane).
+* Gear, the method of the other benches, damps a mode that grows faster
+* than a few time steps: at tt with 10 ns steps the repelling point, whose
+* growth takes a few ns, rested for 40 us, and with 2 ns steps it fired at
+* 117 ns.
 
 * The drawn blocks come back from extraction without selft=0 on their
 * npn13G2 instances, so self-heating is switched off here for every one, as
@@ -53,6 +60,7 @@ isink   vdds  0  {sink}
 alterparam npn13g2 selft=0
 reset
 optran 1 1 1 1n 10n 0
+option method=trap
 save pulse vref vmeter#branch vmetera#branch
 tran 10n 40u
 
