@@ -18,6 +18,7 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse, sense_en);
     parameter real r3_units     = 13.5;       // two strings of 27 in parallel
     parameter real q1_units     = 8.0;
     parameter real q2_units     = 64.0;
+    parameter real qr_units     = 8.0;        // start-up replica, bases on vb
     parameter real leg_ratio    = 2.0;        // output leg against each core leg
 
     // ------------------------------------------------------------------------
@@ -35,13 +36,17 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse, sense_en);
     parameter real ideality     = 1.023;
     parameter real ideality_tc1 = 1.752e-4;
     parameter real ideality_tc2 = 1.7e-7;
+    // Base current of a replica unit over a Q1 unit's current
+    parameter real replica_base = 2.004e-3;
+    parameter real replica_base_tc1 = 7.785e-3;
+    parameter real replica_base_tc2 = 9.691e-6;
     parameter real offset       = 1.517e-5;   // OTA input offset, va - vb
-    parameter real offset_tc1   = 9.351e-8;
-    parameter real offset_tc2   = 3.324e-10;
-    parameter real mirror_err   = -8.997e-5;  // leg ratio error
-    parameter real mirror_tc1   = 2.285e-6;
-    parameter real mirror_tc2   = 1.994e-8;
-    parameter real line         = 1.176e-4;   // dvref/dvdd
+    parameter real offset_tc1   = 9.341e-8;
+    parameter real offset_tc2   = 3.312e-10;
+    parameter real mirror_err   = -1.675e-4;  // leg ratio error
+    parameter real mirror_tc1   = 7.738e-7;
+    parameter real mirror_tc2   = 9.908e-9;
+    parameter real line         = 1.214e-4;   // dvref/dvdd
     parameter real vdd_fit      = 3.3;
     parameter real vdd_on       = 1.6;        // supply where the reference has started
     parameter real rout         = 1e3;
@@ -49,22 +54,22 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse, sense_en);
     // ------------------------------------------------------------------------
     // Sensor and pulse train, from block runs
     // ------------------------------------------------------------------------
-    parameter real iq           = 1.733e-5;   // core, OTA and start-up, from vdds
-    parameter real ia_mission   = 3.0e-6;     // vdda, sensor parked
+    parameter real iq           = 1.824e-5;   // core, OTA and start-up, from vdds
+    parameter real ia_mission   = 4.982e-6;   // vdda, sensor parked
     parameter real ia_counting  = 1.2e-5;     // vdda added while counting
-    parameter real r_sense      = 1391;       // sense device in triode
+    parameter real r_sense      = 1326;       // sense device in triode
     parameter real copy_ratio   = 0.02;
-    parameter real cint         = 2.647e-12;  // integrator, as seen by the ramp
-    parameter real x_reset      = -3.702e-3;  // level after a reset
-    parameter real dead_min     = 1.903e-8;   // comparator delay plus reset, fast ramp
-    parameter real dead_slope   = 2.382e-8;   // times sqrt(1 uA / copy)
-    parameter real holdoff      = 7.885e-7;
+    parameter real cint         = 2.648e-12;  // integrator, as seen by the ramp
+    parameter real x_reset      = -3.841e-3;  // level after a reset
+    parameter real dead_min     = 1.764e-8;   // comparator delay plus reset, fast ramp
+    parameter real dead_slope   = 6.523e-9;   // times sqrt(1 uA / copy)
+    parameter real holdoff      = 7.891e-7;
     parameter real t_reset      = 0.5e-9;     // reset switch against cint
     parameter real t_comparator = 0.3e-9;
     parameter real t_step       = 0.5e-9;     // largest step near an event
     parameter real t_intrinsic  = -1.5e-9;    // period error of the equations alone
 
-    real t, dt, vt, runit, r1, r2, r3, n, is1, is2, vos, k;
+    real t, dt, vt, runit, r1, r2, r3, n, is1, is2, vos, k, rq;
     real i1, i2, vb, ve, ileg, vcore, vout;
     integer step;
     real latch, reset, isensed, icopy, dead, set, enable, vth, vlow;
@@ -86,19 +91,22 @@ module ensor(vdd, vdda, vddd, vss, vref, vdds, pulse, sense_en);
         is2 = is1 * q2_units / q1_units;
         vos = offset + offset_tc1 * dt + offset_tc2 * dt * dt;
         k   = leg_ratio * (1.0 + mirror_err + mirror_tc1 * dt + mirror_tc2 * dt * dt);
+        rq  = qr_units / q1_units * replica_base
+              * (1.0 + replica_base_tc1 * dt + replica_base_tc2 * dt * dt);
 
-        // Banba core: equal leg currents, va = vb + vos, so
-        // i2 = i1 - vos / r2 and r1 i2 = vb + vos - ve
+        // Banba core: equal leg currents, va = vb + vos, and the replica
+        // bases draw rq i1 from vb, so
+        // i2 = (1 + rq) i1 - vos / r2 and r1 i2 = vb + vos - ve
         i1 = n * vt * ln(q2_units / q1_units) / r1;
         for (step = 0; step < 6; step = step + 1) begin
-            i2 = i1 - vos / r2;
+            i2 = (1.0 + rq) * i1 - vos / r2;
             vb = n * vt * ln(i1 / is1);
             ve = n * vt * ln(i2 / is2);
-            i1 = (vb + vos - ve) / r1 + vos / r2;
+            i1 = ((vb + vos - ve) / r1 + vos / r2) / (1.0 + rq);
         end
-        i2   = i1 - vos / r2;
+        i2   = (1.0 + rq) * i1 - vos / r2;
         vb   = n * vt * ln(i1 / is1);
-        ileg = i1 + vb / r2;
+        ileg = (1.0 + rq) * i1 + vb / r2;
         vcore = k * ileg * r3;
 
         // Line and supply

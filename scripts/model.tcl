@@ -136,7 +136,7 @@ proc model::run {name deck cells {parameters {}} {with_model 0}} {
 proc model::devices {} {
     variable fit_celsius
     set folder [run devices benches/model/devices.sp [list [environment SIGNOFF_NETLIST]]]
-    lassign [measure::read_table [file join $folder devices.dat] 4] temps low high unit
+    lassign [measure::read_table [file join $folder devices.dat] 5] temps low high unit base
     foreach t $temps expected $fit_celsius {
         if {$expected eq "" || abs($t - $expected) > 1e-6} {
             error "device run at [join $temps {, }] C, not [join $fit_celsius {, }] C"
@@ -148,6 +148,17 @@ proc model::devices {} {
     dict set parameters r_unit $r0
     dict set parameters r_unit_tc1 $r1
     dict set parameters r_unit_tc2 $r2
+
+    # Base current of a replica unit against a Q1 unit's current
+    foreach current $base {
+        if {$current <= 0} {
+            error "replica base current $current A is not positive"
+        }
+    }
+    lassign [fit::relative $kelvin [lmap i $base {expr {$i / 128e-9}}]] b0 b1 b2
+    dict set parameters replica_base $b0
+    dict set parameters replica_base_tc1 $b1
+    dict set parameters replica_base_tc2 $b2
     return $parameters
 }
 
@@ -180,7 +191,10 @@ proc model::loop {parameters} {
                          + [dict get $parameters r_unit_tc1] * ($t - $fit::tnom)
                          + [dict get $parameters r_unit_tc2] * ($t - $fit::tnom) ** 2)}]
         set b [lindex $vb $i]
-        set leg [expr {$b / (47.0 * $runit) + 8.0 * $is * exp($b / ($n * $vt))}]
+        set replica [expr {[dict get $parameters replica_base] * (1.0
+                           + [dict get $parameters replica_base_tc1] * ($t - $fit::tnom)
+                           + [dict get $parameters replica_base_tc2] * ($t - $fit::tnom) ** 2)}]
+        set leg [expr {$b / (47.0 * $runit) + 8.0 * $is * exp($b / ($n * $vt)) * (1.0 + $replica)}]
         set output [expr {[lindex $vref $i] / (13.5 * $runit)}]
         lappend kelvin $t
         lappend offsets [expr {[lindex $va $i] - $b}]
@@ -272,7 +286,7 @@ proc model::card {parameters} {
     append text ".ends ensor\n"
     append text ".model ensor_model ensor\n"
     foreach name [lsort [dict keys $parameters]] {
-        append text [format "+ %-12s = %.10g\n" $name [dict get $parameters $name]]
+        append text [format "+ %-16s = %.10g\n" $name [dict get $parameters $name]]
     }
     set path [file join [environment SIGNOFF_DIR] ensor_model.spice]
     write_text $path $text
