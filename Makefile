@@ -165,7 +165,7 @@ overrange: $(BUILT)
 # typ and wcs passives, counting
 sink-step: $(BUILT)
 	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6,ff_m40C_3v6_typ,ff_m40C_3v6_wcs \
-	    --samples 10 --out $(RUNS)/sink_step -j 2
+	    --samples 10 --out $(RUNS)/sink_step -j 3
 
 # Integrator alone at full scale, at the quiescent copy and above the rate cap
 integrator-rate: $(BUILT)

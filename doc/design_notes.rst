@@ -747,6 +747,51 @@ and a new flow run. No attempt was made in the circuit. The whole circuit
 counts at ss up to 0.24 mA of sink, beyond the 142 uA where the mirror
 alone saturates, and that difference was not traced.
 
+4.15 Reset loop with a Schmitt transfer
+---------------------------------------
+
+The loop of note 4.6 had no resting point only because its DC point was
+barely unstable (note 5.9), and CPF kicked ``out2`` to -0.72 V at every
+reset (note 4.12). CPF and MPU are gone. The comparator path now has DC
+hysteresis through ``rst`` itself: while the reset is on, M3 (1u/1u, gate
+on ``rb``) adds current to the ``xb`` side and MHY/MHI sink up to 1 uA from
+``xa``, so the falling trip lies 100 to 170 mV below ``vth``. The path from
+``iin`` to ``rst`` is then a Schmitt trigger closed around the integrator,
+and its DC point lies on the middle branch, which the integrator's own
+gain makes repelling: the loop has no resting state by construction,
+whatever the guesses. ``benches/hysteresis.sp`` sweeps the path open loop,
+up and down, and row ``hysteresis`` holds it at every corner. The fold of
+note 4.7 comes back with the hysteresis, so the DC and AC benches run the
+whole circuit parked (note 4.16), where the path is held and the solution
+is single-valued.
+
+4.16 Parked loads without a bias
+--------------------------------
+
+The first parked integrator turned off both bias legs. The load reference
+diode MRD on ``pr`` then carried no current, ``pr`` floated between vlg and
+ground, and make nodesets found no Newton point for the parked whole
+circuit. MPRP (1u/0.4u, gate on ``m``) now ties ``pr`` to vlg while parked,
+so every load PMOS is off with a defined gate, and make nodesets solved the
+parked circuit at ss, tt and ff.
+
+4.17 Pulse during the power-up of a parked part
+-----------------------------------------------
+
+The mode bench, parked from power-up, saw ``pulse`` follow vddd up to
+0.6 V at 5 us into the 10 us ramp and fall again: ``rst`` comes from the vlg
+domain, which settles after the level shifter does, and ``pulseb =
+nand(rst, lkb)`` let it through. ``sense_en`` now enters the output gate at
+its own vddd levels, ``pulseb = nand(rst, lkb, sense_en)``, so a low
+``sense_en`` holds ``pulse`` low from the moment vddd turns MO1S on,
+whatever the integrator does. With MO1E at the foot of the stack the node
+between it and MO1M floated whenever ``rst`` was low, and after the entry
+into the parked mode the drift of ``lkb`` with vlg pulled it to -0.275 V
+through MO1M's channel (mode bench, tt). MO1M now sits at the foot, so its
+source is ground, and MO1E in the middle; the node then goes no lower than
+-0.173 V, and the largest excursion of the run is ``pulseb`` at 0.181 V
+(mode bench at tt, 2026-12-24).
+
 5 Benches
 =========
 
@@ -834,8 +879,42 @@ the devices in the netlist or on which guesses Newton started from, and
 two runs at ss that began at the same point to four digits (``rst`` at
 0.65305 V) gave 6 pulses and none. The committed circuit gives 6, 6 and
 8 pulses from the committed guesses, but a change anywhere near ``out2``,
-``rst`` or ``h`` can move the row either way for numerical reasons. The
-case is listed in ``signoff/pending`` as ``dcstart_margin``.
+``rst`` or ``h`` can move the row either way for numerical reasons.
+
+With the Schmitt reset path of note 4.15 the first dcstart runs on the
+whole circuit gave no pulse at any corner or sink (2026-12-24), from Newton
+solutions that drew 52 to 291 uA. The same deck at tt with the time step
+held to 2 ns fired at 117 ns and pulsed every 4.4 us. The point is repelling
+with a growth time of a few ns, and Gear, the method of every bench, damps
+a mode that grows faster than a few time steps: its region of stability
+covers most of the right half-plane far from the origin, so at 10 ns steps
+the growing mode decayed in the solver. Part of the earlier luck was this.
+dcstart now integrates by the trapezoidal rule, whose region of stability
+is the left half-plane exactly, so a mode grows in the solver if and only
+if it grows in the circuit, whatever the step. It fires 6 to 36 pulses at
+the three corners and both sinks; a run at tt takes 200 s against 45 s
+with Gear, and a 2 ns Gear run did not finish in 5 minutes.
+
+5.10 Mode bench saving every vector
+-----------------------------------
+
+The first mode bench wrote ``wrdata all`` after a default save of every
+vector, device currents and internal nodes included, and its raw data came
+to 618 MB a corner. ``make`` now writes ``build/mode/saves.spice`` from the
+same netlists that sign-off simulates, with a ``.save`` of every node of
+the circuit and nothing else, and the excursion check reads those nodes
+only (about 38 MB a corner).
+
+5.11 dcstart guesses at full scale
+----------------------------------
+
+``make dcstart-nodesets`` holds every node of the reset loop with a source,
+solves each stage in turn, and closes the loop from there. At ss with the
+67 uA sink the held circuit first found no Newton point from the guesses at
+no sink. The sink is now stepped up from the held solution at no sink in
+20 steps, and the last point gives the guesses; with ``pr`` held while
+parked (note 4.16) and the nodesets of the parked circuit regenerated, the
+script solved all six points (ss, tt, ff at no sink and at 67 uA).
 
 6 Layout
 ========

@@ -22,7 +22,8 @@ a MIM instead of a hysteresis current, hold-off from a ramp), and findings
 29 to 33 come from one more reviewer who read the specification, the plan
 and the loop as built, with block runs of the integrator alone. That
 reviewer did not run the whole circuit, mismatch or the crossings. Finding
-34 comes from the attempts on findings 27 to 31. A finding is covered when the row, bench or
+34 comes from the attempts on findings 27 to 31, and findings 35 to 41 from
+a reading of the drawn circuit. A finding is covered when the row, bench or
 run named in the last column exists and runs in CI or as a recorded make
 target (``doc/runs.rst``). A finding that is covered but not mended stands
 in ``signoff/pending``.
@@ -299,10 +300,13 @@ fix and its cover.
        sees 3.50 V gate-source for about 0.3 ns a pulse, and the MSC drain
        junction is forward-biased at every pulse at tt and ff.
      - minor
-     - None kept. A shunt MIM on ``out2`` lengthened the dead time, and a
-       clamp took the integrator off the list but left dcstart at tt
-       without a pulse (design note 4.12).
-     - ``make ratings``; listed as ``ratings``.
+     - CPF and MPU are gone with the Schmitt reset path (finding 35,
+       design note 4.15). Before that a shunt MIM on ``out2`` lengthened
+       the dead time, and a clamp took the integrator off the list but
+       left dcstart at tt without a pulse (design note 4.12).
+     - Row ``excursion`` on the mode bench and ``make ratings``
+       (``doc/runs.rst``); what stays above 3.3 V is listed as
+       ``ratings``.
    * - 31
      - MHD sees the DC level of rst, so the hold-off is part of the DC loop
        at 80 uA sensed and above (``h`` at the MHN threshold at 1.6 uA of
@@ -312,8 +316,10 @@ fix and its cover.
        a long MHD left dcstart at tt without a pulse, and a narrow MHD held
        ``h`` near vlg to 6 uA but shared the fate of the lockout replica
        at ss.
-     - Row ``dcstart`` covers the quiescent current only; listed as
-       ``holdoff_dc``.
+       With the Schmitt reset path ``rb`` is high at the DC point, so
+       ``hd`` is low, MHD is off and ``h`` sits at vlg at both sinks.
+     - Row ``dcstart`` at no sink and at 67 uA (80 uA sensed), from
+       Newton solutions at every corner.
    * - 32
      - The reviewer's block bench of the integrator alone took the
        transient fallback at tt and found no Newton point at ss.
@@ -334,6 +340,76 @@ fix and its cover.
        and the order of the devices in the netlist decided the row at tt
        after a change near ``out2``.
      - major
-     - None yet. The committed circuit fires from its committed guesses
-       at every corner (design note 5.9).
-     - Row ``dcstart``; listed as ``dcstart_margin``.
+     - The reset path has DC hysteresis, so the DC point lies on the
+       repelling middle branch (finding 35). Part of what looked like a
+       barely unstable point was the integration method: Gear at 10 ns
+       steps damps a mode that grows in a few ns, and dcstart now
+       integrates by the trapezoidal rule (design notes 4.15 and 5.9).
+     - Row ``dcstart`` at no sink and at 67 uA, and row ``hysteresis``.
+   * - 35
+     - Lock-up freedom rests on a numerical accident: the reset loop's DC
+       point draws 133 uA at tt and 199 uA at ff, whether a transient
+       leaves it depends on the netlist's order and the guesses, and at
+       80 uA sensed no Newton point was found. Nothing in the topology
+       makes that point repelling.
+     - serious
+     - A Schmitt transfer from ``iin`` to the switch drive: M3 on ``rb``
+       and MHY/MHI on ``rst`` move the falling trip 100 to 172 mV below
+       ``vth``, so the DC point lies on the middle branch. CPF and MPU are
+       gone (design note 4.15). The DC and AC benches run the part parked.
+     - Row ``hysteresis`` on ``benches/hysteresis.sp`` at every corner;
+       row ``dcstart`` from Newton solutions at no sink and at 67 uA.
+   * - 36
+     - dcstart can pass on a failed operating point, and its planted
+       fault (CPF a quarter size) is caught at ff alone.
+     - major
+     - The bench fails unless its first transient point is the Newton
+       solution (``vref_start_mv``; the transient op is cut to 10 ns and
+       kept only as a way to fail). The fault is now M3's gate on vlg,
+       which leaves 12 to 16 mV of hysteresis against the 50 mV row.
+     - Row ``dcstart``; fault ``integrator_m3_gate`` through row
+       ``hysteresis``.
+   * - 37
+     - CPF kicks ``out2`` to -0.72 V at every reset, forward-biasing NMOS
+       drains beside the bipolar core; 14 hv devices exceed 3.3 V.
+     - major
+     - CPF is gone (finding 35). ``sense_en``'s gate in the output stage
+       sits in the middle of the stack, so no node floats on the drift of
+       ``lkb`` (design note 4.17).
+     - Row ``excursion`` on the mode bench (power-up, parked, counting
+       at full scale, both mode changes) at every corner; ``make
+       ratings`` prints every node's largest excursion at ff 3.6 V and
+       ss 2.7 V; what stays above 3.3 V is listed as ``ratings``.
+   * - 38
+     - The start-up's release threshold follows the supply and meets a
+       Q1 unit current at ff cold; one sample of ten keeps injecting and a
+       67 uA sink step starts a limit cycle of vref.
+     - serious
+     - The release compares two of the core's own currents: the replica
+       leg MR on vgp against eight npn13G2 units on vb (design note 2.8),
+       redrawn.
+     - Row ``startup_released`` on the startup bench, -40 and 125 C, 10
+       samples a corner; ``make crossings-startup``, ``make
+       crossings-startup-cold`` and ``make sink-step`` (``doc/runs.rst``).
+   * - 39
+     - Past full scale the sensor is biased from the rail it watches; the
+       overrange record used an ideal sink.
+     - minor
+     - Next: the overrange recorded with physical defects.
+     - Next; listed as ``overrange_band``.
+   * - 40
+     - No mission mode: the comparator fires for the life of the part,
+       with its ripple on vref and its current.
+     - major
+     - Pin ``sense_en``: low parks the integrator (``iin`` held, bias,
+       comparator and hold-off off, ``pulse`` held low by the output gate
+       at vddd levels) while the mirror stays in the supply path.
+     - Rows ``mission_iq``, ``mission_ripple``, ``mission_pulses`` and
+       ``mode_step`` on ``benches/mode.sp`` at every corner; the DC and
+       AC benches run parked, the counting benches as a tester would.
+   * - 41
+     - Every figure is labelled schematic while the integrator is not
+       drawn.
+     - minor
+     - Next: the integrator drawn as the fifth block.
+     - Next; signoff's own table.
