@@ -1032,3 +1032,19 @@ equal-leg equations leave out flows at the hot end. Fitting the diodes at
 the operating currents instead of 16 and 128 nA moves the 125 C figure by
 0.02 mV only, and was not kept. The row is met with 25% to spare at every
 corner.
+
+7.9 Replica bases on vb
+-----------------------
+
+With the start-up of note 2.8 the model missed the transistors by 2.18,
+3.23 and 1.57 mV at tt, ss and ff (model bench, 2026-12-24), worst near
+120 C, and by 0.2 to 2.1 mV even at the three fit temperatures. The eight
+replica units QR have their bases on vb beside Q1 (note 2.13), so the vb
+leg carries their base current on top of Q1's, and the equal-leg equations
+put it into Q1. A device run now holds one npn13G2 unit's base at the
+voltage of a Q1 unit at 128 nA, with its collector at the 0.16 V where MCL
+clamps det, and reads its base current: 0.10% of the unit current at
+-40 C, 0.23% at 42.5 C and 0.37% at 125 C at tt. The model draws that
+fraction of Q1's current from vb for each replica unit (``qr_units``,
+``replica_base``), and the loop fit subtracts it. The row at tt then reads
+0.38 mV.
