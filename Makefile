@@ -164,8 +164,10 @@ overrange: $(BUILT)
 # Whole circuit through a 67 uA sink step at ff, -40 C and 3.6 V with bcs,
 # typ and wcs passives, counting
 sink-step: $(BUILT)
-	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6,ff_m40C_3v6_typ,ff_m40C_3v6_wcs \
+	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6 \
 	    --samples 10 --out $(RUNS)/sink_step -j 3
+	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6_typ,ff_m40C_3v6_wcs \
+	    --samples 10 --out $(RUNS)/sink_step_typ_wcs -j 3
 
 # Integrator alone at full scale, at the quiescent copy and above the rate cap
 integrator-rate: $(BUILT)

@@ -150,16 +150,17 @@ and releases synchronously, and the pulse input is asynchronous.
 ==================
 
 The supplies below are the specification's ranges. The kit rates its hv MOS
-at 3.3 V between any two terminals. ``make ratings`` (the whole circuit on
-its schematics at ff, 125 C and 3.6 V, ``doc/runs.rst`` section 3) finds 14
-devices above that rating at the 3.6 V end of the range: the integrator's
-comparator devices for about 0.25 ns at each reset (up to 3.60 V), the
-lockout PMOS and the mirror's copy cascode at DC (up to 3.59 V drain to
-source), and start-up and mirror devices up to 3.42 V. None of them is
-mended, and the case stands in ``signoff/pending``. No rating run was made
-at a lower supply, and the reset kick that pushes ``out2`` below ground
-means that a supply of 3.3 V or less does not alone keep every device
-within 3.3 V.
+at 3.3 V between any two terminals. ``make ratings`` (the whole circuit,
+core, OTA, start-up and mirror extracted and the integrator from its
+schematic, at ff, 125 C and 3.6 V and at ss, -40 C and 2.7 V, run of
+2026-12-24, ``doc/runs.rst`` section 3) finds 5 devices above that rating
+at the 3.6 V end and none at 2.7 V: the mirror's copy cascode MK (up to
+3.59 V drain to source during start-up) and clamp MCL (3.42 V gate to
+drain during start-up), and the start-up's MCL, MR and MS3 (3.42 V drain to
+source once released). None of them is in the integrator, and the case
+stands in ``signoff/pending``. No node goes more than 0.20 V beyond its
+rails in that run, and the row ``excursion`` holds every node within 0.3 V
+of its rails over power-up, both modes and both mode changes.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +171,7 @@ within 3.3 V.
      - Note
    * - vdd, vdda to vss
      - 3.6 V
-     - 14 devices above 3.3 V at 3.6 V, see above
+     - 5 devices above 3.3 V at 3.6 V, see above
    * - vddd to vss
      - 1.32 V
      - the specification's maximum
@@ -205,6 +206,67 @@ below, from the bench ``flow`` of the same run, at the 20 MHz test clock
 with a 5% derate.
 
 .. include:: datasheet_flow.rst
+
+The table was made before the start-up of design note 2.8, the Schmitt
+reset path and the mission mode, and was not made again. The rows below
+come from ``signoff sim signoff/ensor.toml`` runs of 2026-12-24 on the
+circuits of commit a9a0b77, with the same extracted blocks and integrator
+schematic, and hold at the three sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Quantity (bench)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Supply current in mission mode (mode)
+     - 40 uA
+     - 23.6 uA
+     - 21.4 uA
+     - 26.1 uA
+   * - vref ripple in mission mode, peak to peak (mode)
+     - 1 mV
+     - 0.13 mV
+     - 0.19 mV
+     - 0.14 mV
+   * - Pulses in mission mode, from power-up (mode)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - vref step at a mode change (mode)
+     - 6 mV
+     - 1.20 mV
+     - 0.91 mV
+     - 1.58 mV
+   * - First pulse after sense_en rises (mode)
+     - 
+     - 2.71 us
+     - 2.96 us
+     - 2.50 us
+   * - Largest node excursion beyond its rails (mode)
+     - 0.3 V
+     - 0.18 V
+     - 0.19 V
+     - 0.20 V
+   * - Hysteresis of the comparator path at iin (hysteresis)
+     - 50 mV at least
+     - 126 mV
+     - 172 mV
+     - 100 mV
+   * - Pulses from the DC point, no sink / 67 uA (dcstart)
+     - 3 at least
+     - 7 / 32
+     - 6 / 27
+     - 8 / 36
+   * - Start-up released, det after every start-up (startup, 10 samples at -40 and 125 C)
+     - 0.05 to 0.4 V
+     - 0.14 to 0.17 V over all
+     - 
+     - 
 
 5 Count Transfer
 ================
@@ -347,9 +409,9 @@ Every row of the specification is met at the three sign-off corners, on the
 extracted blocks, in the run of section 4. The cases still open from the
 runs outside CI and from the design reviews are listed with their reasons
 and best figures in ``signoff/pending``. The ones that a user can meet are
-the 14 devices above their rating at 3.6 V (section 3), a limit cycle
-after start-up at the ff, -40 C, 3.6 V crossing with wcs passives in the
-start-up's own bench, one extra pulse when the rail lockout releases, and
-a band of sink current at ss below the lockout (about 0.2 to 0.24 mA) in
-which the reference collapses and the rate is erratic, falling to the
-healthy quiescent rate near its top, so such a part can read as a good one.
+the 5 devices above their rating at 3.6 V (section 3), one extra pulse when
+the rail lockout releases, and a band of sink current at ss below the
+lockout (about 0.2 to 0.24 mA) in which the reference collapses and the
+rate is erratic, falling to the healthy quiescent rate near its top, so
+such a part can read as a good one. The last two were measured before the
+Schmitt reset path and not again.

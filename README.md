@@ -60,15 +60,17 @@ bench of `signoff/ensor.toml` simulates them from their extracted layouts
 (capacitance only). The integrator stays a schematic with estimated wire
 loads.
 
-The drawn blocks have the areas below, from `signoff run` on their own
-configurations (`signoff/ensor_core.toml` and the others) in the CI run of
-commit ba0d90d, each of which passed DRC, LVS and extraction there.
+The drawn blocks have the areas below, the bounding boxes of the GDS that
+`make layout` builds (the start-up redrawn on 2026-12-24 with its release by
+a ratio of core currents, the others as in the CI run of commit ba0d90d,
+where each passed DRC, LVS and extraction in its own configuration,
+`signoff/ensor_core.toml` and the others).
 
 | Block | Area | Matching | Picture |
 |---|---|---|---|
 | ensor_core | 33229 um2 | 9 x 8 common-centroid npn13G2 array, interleaved unit resistors, leg PMOS row with dummies | `doc/img/ensor_core.png` |
 | ensor_ota | 12588 um2 | common-centroid input pair and loads, end dummies | `doc/img/ensor_ota.png` |
-| ensor_startup | 2072 um2 | compact, replica npn at the edge next to the core | `doc/img/ensor_startup.png` |
+| ensor_startup | 4806 um2 | replica leg and eight replica npn13G2 units in a row, MIM coupling capacitor | `doc/img/ensor_startup.png` |
 | ensor_mirror | 26086 um2 | 50 sense units and the copy unit in one array, copy at the centre; common-centroid regulation pair | `doc/img/ensor_mirror.png` |
 
 The pictures are written by `make pictures` (KLayout, `scripts/layout_png.py`)
@@ -78,44 +80,62 @@ from the GDS that `make layout` builds.
 
 The table below gives every row of the specification, with the worst figure
 over the three sign-off corners (tt at 3.3 V and 27 C, ss at 2.7 V and -40 C,
-ff at 3.6 V and 125 C) and the netlists that made it. Every figure comes
-from the `signoff run signoff/ensor.toml` of the CI run of commit ba0d90d on 2026-12-23 (`.ci/run` on a clean clone, with an empty HOME, 57 minutes with other runs sharing the machine), whose circuits and benches are those of this release. Extracted means that
-the core, OTA, start-up and mirror were their extracted layouts
-(capacitance only, the cells written "extracted by Magic" into the run's
-netlist) and the integrator its schematic with estimated wire loads;
-signoff's own table calls these figures schematic ones. Model means the
-Verilog-A model fitted at that corner and held to those transistors. RTL
-means the counter's SystemVerilog, and layout the counter's routed layout
-from the stock flow.
+ff at 3.6 V and 125 C) and the netlists that made it. The analog figures
+come from `signoff sim signoff/ensor.toml` runs of 2026-12-24 on the
+circuits of commit a9a0b77 (the model row on commit 11fff79, which adds the
+start-up replica's base current to the model), one bench at a time, each at
+the corners and samples of its row; `.ci/run` runs the same benches again in
+`signoff run`. The counter rows (bench, reset, flow) come from the CI run of
+commit ba0d90d on 2026-12-23, as the counter has not changed since.
+Extracted means that the core, OTA, start-up and mirror were their
+extracted layouts (capacitance only, the cells written "extracted by Magic"
+into the run's netlist) and the integrator its schematic with estimated wire
+loads; signoff's own table calls these figures schematic ones. Model means
+the Verilog-A model fitted at that corner and held to those transistors.
+RTL means the counter's SystemVerilog, and layout the counter's routed
+layout from the stock flow. The DC and AC rows run the part in mission mode
+(sense_en low), the pulse rows in counting mode.
 
 | Row | Limit | Worst figure | Where | Netlists | Status |
 |---|---|---|---|---|---|
-| Temperature coefficient | 60 ppm/C at most | 18.27 ppm/C | ss | extracted | met |
+| Temperature coefficient | 60 ppm/C at most | 16.18 ppm/C | ff | extracted | met |
 | Output spread, 30 samples | 1.5% at most | 1.36% | ff | extracted | met |
-| Line regulation | 2 mV at most | 0.163 mV | ff | extracted | met |
-| PSRR at 10 kHz | 45 dB at least | 63.6 dB | ff | extracted | met |
-| Supply current, typical | 40 uA at most | 32.8 uA | tt | extracted | met |
-| Start-up, 10 samples at -40 and 125 C | 20 us at most | 18.7 us | ss, 125 C, sample 5 | extracted | met |
-| OTA loop phase margin | 45 deg at least | 54.9 deg | ff | extracted | met |
+| Line regulation | 2 mV at most | 0.171 mV | ff | extracted | met |
+| PSRR at 10 kHz | 45 dB at least | 63.7 dB | ff | extracted | met |
+| Supply current, typical | 40 uA at most | 33.6 uA | tt | extracted | met |
+| Start-up, 10 samples at -40 and 125 C | 20 us at most | 18.17 us | ss, 125 C, sample 5 | extracted | met |
+| OTA loop phase margin | 45 deg at least | 54.4 deg | ff | extracted | met |
 | Mirror drop at 80 uA | 0.25 V at most | 0.163 V | ss | extracted | met |
 | Regulation phase margin | 45 deg at least | 52.4 deg | ss | extracted | met |
-| Count error, 10 samples | 15% at most | 14.59% | ss, sample 10 | extracted | met |
-| Counts for 10 uA | 50 at least | 56.0 | ss | extracted | met |
-| Whole circuit, typical / every corner | 15% at most | 3.0% / 14.1% | tt / ss | extracted, counter RTL in Verilator | met |
-| Model against transistors | 1 mV at most | 0.64, 0.75, 0.62 mV | tt, ss, ff | model | met |
-| Counter bench failures | 0 | 0 of 21 cases | - | RTL around the model | met |
+| Count error, 10 samples | 15% at most | 14.85% | ss, sample 3 | extracted | met |
+| Counts for 10 uA | 50 at least | 56.8 | ss | extracted | met |
+| Whole circuit, typical / every corner | 15% at most | 2.0% / 12.6% | tt / ss | extracted, counter RTL in Verilator | met |
+| Model against transistors | 1 mV at most | 0.38, 0.42, 0.39 mV | tt, ss, ff | model | met |
+| Counter bench failures | 0 | 0 of 22 cases | - | RTL around the model | met |
 | Counter reset, unknown outputs | 0 | 0 | Icarus | RTL | met |
 | Setup / hold slack, slow | 0 ns at least | 9.19 / 0.33 ns | 20 MHz, 5% derate | routed layout | met |
 | Setup / hold slack, fast | 0 ns at least | 9.67 / 0.10 ns | 20 MHz, 5% derate | routed layout | met |
 | Routing violations | 0 | 0 | - | routed layout | met |
-| Pulses from the DC point | 3 at least | 6 | tt | extracted | met |
-| Pulses with a 1.5 kohm leak | 0 | 0 | all | extracted | met |
-| vref ripple while counting | 6 mV at most | 1.0 mV | ff | extracted | met |
+
+The project's own rows, from the same runs:
+
+| Row | Limit | Worst figure | Where | Mode | Status |
+|---|---|---|---|---|---|
+| Pulses from the DC point, no sink and 67 uA | 3 at least | 6 | ss, no sink (6 to 36 over the six points) | counting | met |
+| Hysteresis of the comparator path at iin | 50 mV at least | 100.2 mV | ff (126 tt, 172 ss) | counting | met |
+| Start-up released, det after every start-up | 0.05 to 0.4 V | 0.136 to 0.173 V | 60 runs, -40 and 125 C | counting | met |
+| Start-up within 10% of 0.6 V | 10% at most | 3.45% | ss, 125 C, sample 8 | counting | met |
+| Pulses with a 1.5 kohm leak | 0 | 0 | all | counting | met |
+| vref ripple while counting | 6 mV at most | 1.11 mV | ss | counting | met |
+| Supply current, parked | 40 uA at most | 26.1 uA | ff (23.6 tt, 21.4 ss) | mission | met |
+| vref ripple, parked | 1 mV at most | 0.19 mV | ss | mission | met |
+| Pulses while parked and early after the exit | 0 | 0 | all | both | met |
+| vref step at a mode change | 6 mV at most | 1.58 mV | ff | both | met |
+| Largest node excursion beyond its rails | 0.3 V at most | 0.20 V | ff (pulseb above vddd) | both | met |
 
 The count row is met with little to spare. The corner ends alone span
 about 21.6% of reading, most of it the MIM's spread in the kit's bcs and
-wcs sections, and the worst samples are -14.6% at ss and +13.4% at ff
-(`doc/runs.rst`, section 7).
+wcs sections, and the worst samples are -14.85% at ss and +13.3% at ff.
 
 Each drawn block also has a configuration of its own, which in the same run
 passed DRC, LVS and extraction and held one short bench on the extracted
@@ -140,12 +160,13 @@ fails there.
 | Fault | Patch | Caught by |
 |---|---|---|
 | Q1 and Q2 of the core split 9 and 63 units, in the schematic and the layout alike | `core_q1_nine_units.patch` | row model (the model's error rises to 64 mV), `signoff/ensor.toml` |
-| Integrator feedback MIM CPF drawn 4 um square | `integrator_cpf_small.patch` | row dcstart (no pulse from the DC point at tt), `signoff/ensor.toml` |
+| Integrator hysteresis device M3 with its gate on vlg instead of rb | `integrator_m3_gate.patch` | row hysteresis (12 to 16 mV against 50 at every corner), `signoff/ensor.toml` |
 | One R2A unit of the resistor row drawn as an R2B unit | `core_r2_pattern.patch` | LVS of `signoff/ensor_core.toml` |
 | The counter's pass flag without its count-above-zero term | `pass_without_count.patch` | row logic_bench (case `zero_sensor_off`), `signoff/ensor.toml` |
 
-Runs outside CI (crossings, device ratings, sensed current above full
-scale, forced offset, hot drop and the integrator alone) are recorded in
+Runs outside CI (crossings, device ratings and node excursions, a sink
+step and a 1 ms supply ramp when cold, sensed current above full scale,
+forced offset, hot drop and the integrator alone) are recorded in
 `doc/runs.rst`, failures included. The cases still open from those runs and
 from the design reviews are listed with their reasons in `signoff/pending`.
 The datasheet is `doc/datasheet.rst`.
