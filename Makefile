@@ -166,8 +166,10 @@ overrange: $(BUILT)
 sink-step: $(BUILT)
 	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6 \
 	    --samples 10 --out $(RUNS)/sink_step -j 3
-	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6_typ,ff_m40C_3v6_wcs \
-	    --samples 10 --out $(RUNS)/sink_step_typ_wcs -j 3
+	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6_typ \
+	    --samples 10 --out $(RUNS)/sink_step_typ -j 3
+	signoff sim runs/sink_step.toml sink_step --corner ff_m40C_3v6_wcs \
+	    --samples 10 --out $(RUNS)/sink_step_wcs -j 3
 
 # Integrator alone at full scale, at the quiescent copy and above the rate cap
 integrator-rate: $(BUILT)

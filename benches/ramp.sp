@@ -37,7 +37,9 @@ cpulse  pulse 0  5f
 alterparam npn13g2 selft=0
 reset
 save vref pulse
-tran 20n 1.04m 0 50n
+* Steps of at most 20 ns: with 50 ns the run at ff, -40 C stopped at
+* 0.51 ms with "timestep too small" in a Q1 unit (design note 5.12)
+tran 20n 1.04m 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.dat v(pulse)

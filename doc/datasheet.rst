@@ -150,10 +150,9 @@ and releases synchronously, and the pulse input is asynchronous.
 ==================
 
 The supplies below are the specification's ranges. The kit rates its hv MOS
-at 3.3 V between any two terminals. ``make ratings`` (the whole circuit,
-core, OTA, start-up and mirror extracted and the integrator from its
-schematic, at ff, 125 C and 3.6 V and at ss, -40 C and 2.7 V, run of
-2026-12-24, ``doc/runs.rst`` section 3) finds 5 devices above that rating
+at 3.3 V between any two terminals. ``make ratings`` (the whole circuit on
+the schematics of its five blocks, at ff, 125 C and 3.6 V and at ss, -40 C
+and 2.7 V, run of 2026-12-24, ``doc/runs.rst`` section 3) finds 5 devices above that rating
 at the 3.6 V end and none at 2.7 V: the mirror's copy cascode MK (up to
 3.59 V drain to source during start-up) and clamp MCL (3.42 V gate to
 drain during start-up), and the start-up's MCL, MR and MS3 (3.42 V drain to

@@ -916,6 +916,24 @@ no sink. The sink is now stepped up from the held solution at no sink in
 parked (note 4.16) and the nodesets of the parked circuit regenerated, the
 script solved all six points (ss, tt, ff at no sink and at 67 uA).
 
+5.12 Long cold runs stopped in a Q1 unit
+----------------------------------------
+
+The 1 ms supply ramp of ``make ramp`` at ff, -40 C, 3.6 V stopped at
+0.511 ms with "timestep too small" in the Q1 unit X184 of the extracted
+core, with steps of at most 50 ns; the trapezoidal rule, gmin at 1e-10 and
+itl4 at 100 each stopped at the same instant. With steps of at most 10 or
+20 ns the run reached 1.04 ms, and the bench now takes 20 ns. At ss,
+-40 C, 2.7 V every attempt stopped the same way in steady state between
+0.67 and 0.96 ms, just before a comparator trip, with the part started and
+pulsing: steps of 50, 20, 10 and 5 ns, the trapezoidal rule at 10 ns,
+reltol at 1e-3, itl4 at 100 and backward Euler (runs of 2026-12-24). One of
+the thirty sink-step runs, sample 8 at ff, -40 C, 3.6 V with bcs passives,
+stopped the same way at 56 us with 10 ns steps and ran to the end with
+5 ns. The waveforms up to each stop are steady, so the stop is taken as a
+failure of the solver in the VBIC unit at -40 C rather than of the circuit,
+but it is not understood; the ss ramp is listed as ``ramp_ss_cold``.
+
 6 Layout
 ========
 

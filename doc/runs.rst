@@ -171,53 +171,71 @@ other temperature end of each corner is 5.12 to 5.71 when cold and 9.89 to
 10.65 when hot, without mismatch. The final output lies within 3.5% of
 0.6 V in every run. The case is no longer listed in ``signoff/pending``.
 
-3 Device ratings
-================
+3 Device ratings and node excursions
+====================================
 
-``make ratings`` runs the whole circuit on its schematic netlists at ff,
-125 C and 3.6 V through the supply ramp, start-up, quiescent counting and
-a step to 80 uA sensed, and lists every hv MOS whose gate-source,
-gate-drain or drain-source voltage exceeds 3.3 V. Fourteen devices do.
+``make ratings`` runs the whole circuit on the schematics of its five
+blocks through the supply ramp, start-up, quiescent counting and a step to
+80 uA sensed, lists every hv MOS whose gate-source, gate-drain or
+drain-source voltage exceeds 3.3 V, and prints every node's largest
+excursion beyond its rails: below vss, above the supply pin whose well it
+sits in (vdd, vdda, vdds or vddd), and apart from those, a diffusion above
+an inner well such as vlg. The run of 2026-12-24 on commit a9a0b77, at
+ff, 125 C, 3.6 V and at ss, -40 C, 2.7 V, finds five devices above the
+rating at ff and none at ss. On 2026-12-23, with CPF in the integrator,
+the list held fourteen and ``out2`` went to -0.72 V.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 12 12 12 34
 
-   * - Devices
+   * - Devices at ff, 3.6 V
      - Vgs, V
      - Vgd, V
      - Vds, V
      - When
-   * - Integrator MPU, MC1P, MSC, MC1N, MK[3:0]
-     - up to 3.49
-     - up to 3.60
-     - up to 3.49
-     - for about 0.25 ns at each reset, while CPF pushes ``out2`` to
-       -0.72 V
-   * - Integrator MPL (lockout)
-     - 1.20
-     - 3.53
-     - 3.56
-     - DC, whenever vdds is healthy
    * - Mirror MK (copy cascode)
-     - 1.75
-     - 3.18
+     - 1.65
+     - 3.21
      - 3.59
-     - while ``iout`` is below 0.27 V
+     - during start-up, while ``iout`` is low
    * - Mirror MCL
-     - 2.96
+     - 2.99
      - 3.42
      - 1.37
      - during start-up only
-   * - Start-up MCL, MKN, MS3
-     - 1.11
-     - 3.36
-     - 3.36
-     - DC after the release
+   * - Start-up MCL, MR, MS3
+     - up to 1.08
+     - up to 2.90
+     - 3.42
+     - once released, vdds less ``det`` at its clamp level
 
-The largest gate-source voltage of any device is 3.49 V, and the integrator
-logic peaks at its rail of 3.13 V. The ngspice analysis took 113 s of CPU
-time.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Below vss
+     - Above its supply
+     - Above an inner well
+     - ngspice analysis
+   * - ff, 125 C, 3.6 V
+     - 0.175 V (``pulseb``)
+     - 0.201 V (``pulseb`` above vddd)
+     - 0.431 V (``h`` above vlg, at the step to 80 uA)
+     - 181 s
+   * - ss, -40 C, 2.7 V
+     - 0.183 V (``g1``)
+     - 0.137 V (``pulseb``)
+     - 0.296 V (the OTA's ``f1``)
+     - 153 s
+
+No node leaves its rails by more than 0.3 V. ``h`` rises 0.43 V above
+vlg at ff when vlg steps down with the sink and CH holds ``h``, so the drain
+junctions of MHC4 and MFH conduct into the vlg well for a moment; that well
+is an inner node, not a rail, and the case is reported here only. The
+largest gate-bulk voltage is 3.62 V, on the integrator's M3 during start-up
+(gate low, body on vdda), which the list above does not count.
 
 4 Sensed current above full scale
 =================================
@@ -347,7 +365,9 @@ ideal copy current, with vth at 0.6 V behind the core's R3 and output
 capacitance, at the three sign-off corners. The dead time is the period
 less the ramp from the reset level to vth at the measured slope, so no MIM
 value is assumed. The hold-off runs from each pulse edge to the rise of
-``en``. Each figure is a mean over 6 to 50 steady periods.
+``en``. Each figure is a mean over 6 to 50 steady periods. The run below was
+made on 2026-12-24 with the Schmitt reset path of design note 4.15 (circuits
+of commit a9a0b77).
 
 .. list-table::
    :header-rows: 1
@@ -361,66 +381,66 @@ value is assumed. The hold-off runs from each pulse edge to the rise of
      - Largest h, V
    * - tt, 27 C, 3.3 V
      - 1.6 uA
-     - 1036.8
-     - 37.9
-     - 789.9
-     - 0.88
+     - 1022.1
+     - 22.8
+     - 791.5
+     - 0.86
    * - tt, 27 C, 3.3 V
      - 0.24 uA
-     - 6733.3
-     - 67.6
-     - 780.8
+     - 6691.6
+     - 31.0
+     - 777.0
      - 2.65
    * - tt, 27 C, 3.3 V
      - 4 uA
-     - 790.9
+     - 791.0
      - capped
-     - 788.5
+     - 789.1
      - 0.67
    * - ss, -40 C, 2.7 V
      - 1.6 uA
-     - 1131.2
-     - 37.3
-     - 983.3
-     - 0.86
+     - 1118.9
+     - 24.2
+     - 985.1
+     - 0.84
    * - ss, -40 C, 2.7 V
      - 0.24 uA
-     - 7364.4
-     - 64.7
-     - 976.1
+     - 7321.1
+     - 32.3
+     - 968.4
      - 1.92
    * - ss, -40 C, 2.7 V
      - 4 uA
-     - 988.4
+     - 987.0
      - capped
-     - 985.0
-     - 0.75
+     - 984.6
+     - 0.74
    * - ff, 125 C, 3.6 V
      - 1.6 uA
-     - 943.3
-     - 40.4
-     - 588.1
-     - 0.89
+     - 926.7
+     - 23.8
+     - 588.9
+     - 0.87
    * - ff, 125 C, 3.6 V
      - 0.24 uA
-     - 6104.5
-     - 72.0
-     - 575.7
+     - 6059.6
+     - 31.9
+     - 570.4
      - 3.14
    * - ff, 125 C, 3.6 V
      - 4 uA
-     - 587.9
+     - 587.5
      - capped
      - 585.4
      - 0.55
 
-At 4 uA the period is the hold-off plus about 3 ns, so the rate is capped
-at 1.01 MHz at ss, 1.26 MHz at tt and 1.70 MHz at ff. At ss the cap lies
-only 14% above the full-scale rate. The dead time of 37 to 40 ns at full
-scale exceeds the 25 ns budget, and at the quiescent copy current the
-slower ramp makes it 65 to 72 ns, about 1% of reading. The hold-off node
-``h`` reaches 3.14 V at ff, 0.16 V below the gate rating of MHN. The target
-took 9 min 18 s of CPU time.
+At 4 uA the period is the hold-off plus a few ns, so the rate is capped at
+1.01 MHz at ss, 1.26 MHz at tt and 1.70 MHz at ff. The dead time at full
+scale is 22.8 to 24.2 ns, within the 25 ns budget; the run of 2026-12-23,
+with CPF and before the Schmitt path, gave 37 to 40 ns. At the quiescent
+copy current the slower ramp makes it 31 to 32 ns (65 to 72 ns before),
+about 0.5% of reading. The hold-off node ``h`` reaches 3.14 V at ff, 0.16 V
+below the gate rating of MHN.
 
 9 Lockout entry and release
 ===========================
