@@ -927,12 +927,17 @@ itl4 at 100 each stopped at the same instant. With steps of at most 10 or
 -40 C, 2.7 V every attempt stopped the same way in steady state between
 0.67 and 0.96 ms, just before a comparator trip, with the part started and
 pulsing: steps of 50, 20, 10 and 5 ns, the trapezoidal rule at 10 ns,
-reltol at 1e-3, itl4 at 100 and backward Euler (runs of 2026-12-24). One of
+reltol at 1e-3 and itl4 at 100 (runs of 2026-12-24). Backward Euler
+(``maxord=1``) with 20 ns steps reached 1.04 ms there, with vref at
+0.6004 V and 8 pulses in the last 40 us, but it was not run at ff, so the
+bench keeps Gear. One of
 the thirty sink-step runs, sample 8 at ff, -40 C, 3.6 V with bcs passives,
 stopped the same way at 56 us with 10 ns steps and ran to the end with
 5 ns. The waveforms up to each stop are steady, so the stop is taken as a
 failure of the solver in the VBIC unit at -40 C rather than of the circuit,
-but it is not understood; the ss ramp is listed as ``ramp_ss_cold``.
+but it is not understood; the ss ramp is listed as ``ramp_ss_cold``. The
+count bench of ``make crossings-integrator`` at ss, -40 C, 2.7 V with bcs
+passives stopped the same way at 64 us.
 
 6 Layout
 ========

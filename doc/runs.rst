@@ -21,7 +21,10 @@ extracted and the blocks that close its loop from their schematics until
 commit 9e1a72d, and from their extracted layouts since. The integrator is
 always its schematic.
 
-Every run of sections 2 to 6 was made on 2026-12-23 from commit 54471df,
+Sections 3, 8, 11 and 12 and the last tables of section 2 were made
+again on 2026-12-24 with the ratio start-up, the Schmitt reset path and the
+mission mode (circuits of commit a9a0b77); each says so. Otherwise, every
+run of sections 2 to 6 was made on 2026-12-23 from commit 54471df,
 whose circuits are those of commit d5fb19f, and the run of section 8 the
 same day from commit 350bfed with the same circuits. The count runs of section 7
 were made the same day with the circuits of commit d5fb19f.
@@ -114,6 +117,16 @@ core and OTA now extracted as well (``make companions``), over the same six
 corners in the order of the table: 16.5, 16.4, 12.6, 13.3 and 14.3 us and
 again no settling at -40 C, and 16.2, 18.5, 11.9, 13.6, 15.4 and 14.7 us at
 125 C. The other rows were not run again.
+
+The count row was run again on 2026-12-24 with the Schmitt reset path and
+the ratio start-up (circuits of commit a9a0b77, ``signoff sim
+runs/crossings_integrator.toml count --samples 0`` over the six corners,
+as ``make crossings-integrator`` runs it), in the order of the table:
+-10.8, -11.2, +11.0, +11.9, +11.2 and -11.4%. The run at ss, -40 C, 2.7 V
+with bcs passives stopped at 64 us with "timestep too small" in a Q1 unit
+(design note 5.12); its ``run.sp`` run again by hand with steps of at most
+5 ns instead of 10 ns reached the end and gives the +11.2%. The core, OTA and mirror rows were not
+run again, as those circuits have not changed since.
 
 The start-up of design note 2.8, which releases on a ratio of the core's
 own currents, was run on 2026-12-24 on commit 14baac7 (circuits of commit
@@ -510,3 +523,102 @@ come from the model only.
    * - 117.3 to 700.3
      - 1.274
      - capped by the hold-off
+
+11 Sink step when cold
+======================
+
+``make sink-step`` runs the whole circuit, the four drawn blocks extracted
+and the integrator from its schematic, through a 10 us supply ramp in
+counting mode and a 67 uA sink step at 40 us, to 120 us, at ff, -40 C,
+3.6 V with bcs, typ and wcs passives, 10 mismatch samples each (circuits of
+commit a9a0b77, 2026-12-24, one ``signoff sim`` a corner). The shift is
+vref over 115 to 120 us less vref over 35 to 40 us; the late ripple is
+vref's peak to peak over 100 to 120 us; det is read over 119 to 120 us, and
+its peak over 40 to 120 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 19 19 20 20
+
+   * - Passives
+     - vref shift, mV (1)
+     - Late ripple, mV
+     - det at the end, V
+     - det peak after the step, V
+   * - bcs
+     - -0.020 to +0.002
+     - 0.71 to 0.74
+     - 0.148 to 0.165
+     - 0.165
+   * - typ
+     - -0.027 to -0.001
+     - 0.64 to 0.66
+     - 0.142 to 0.159
+     - 0.160
+   * - wcs
+     - -0.038 to -0.002
+     - 0.58 to 0.60
+     - 0.137 to 0.154
+     - 0.155
+
+Sample 8 with bcs passives stopped at 56 us with "timestep too small" in a
+Q1 unit (design note 5.12). Its ``run.sp`` was run again by hand with steps
+of at most 5 ns instead of 10 ns and reached 120 us: shift -0.014 mV, late
+ripple 0.73 mV, det 0.154 V; the bcs row includes it. In every sample vref
+returns within 0.04 mV of its value before the step and det stays at its
+released level, so no sample keeps the start-up injecting and none runs a
+limit cycle; the late ripple is the comparator's kickback while counting
+(row ``vref_ripple``). On 2026-12-23, with the start-up of design note 2.7,
+one bcs sample of ten kept det at 1.44 V and the step started a 23 mV
+oscillation of vref. Each run took about 13 to 15 minutes of CPU time.
+
+12 Supply ramp of 1 ms
+======================
+
+``make ramp`` runs the whole circuit, drawn blocks extracted, from a 1 ms
+ramp of vdd, vdda and vddd in counting mode to 1.04 ms, at ss, -40 C,
+2.7 V and at ff, -40 C, 3.6 V (circuits of commit a9a0b77, 2026-12-24).
+With steps of at most 50 ns both runs stopped with "timestep too small" in
+a Q1 unit, at 0.511 ms (ff) and 0.947 ms (ss), and the bench now takes
+20 ns (design note 5.12). The table gives the runs of the bench's
+``run.sp`` with the step changed by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Corner
+     - Steps
+     - vref within 1% from
+     - Pulses, 1.0 to 1.04 ms
+     - vref, 1.03 to 1.04 ms
+   * - ff, -40 C, 3.6 V
+     - 10 ns
+     - 532 us (vdd 1.91 V)
+     - 11
+     - 0.5967 V, det 0.158 V
+   * - ff, -40 C, 3.6 V
+     - 20 ns
+     - 532 us
+     - 11
+     - 0.5967 V
+   * - ss, -40 C, 2.7 V
+     - 20 ns
+     - 768 us (vdd 2.07 V)
+     - stopped at 0.957 ms, 47 pulses from 687 us
+     - 0.6008 V at the stop, det 0.145 V
+   * - ss, -40 C, 2.7 V
+     - 20 ns, backward Euler
+     - 768 us (vdd 2.07 V)
+     - 8
+     - 0.6004 V, det 0.146 V
+
+At ff the reference stays low (vref 0.04 to 0.25 V) while vdds climbs to
+1.76 V, and starts near 505 us, when det falls and vref rises to 0.5 V in
+a few us. The integrator already pulses from 441 us, every 4.5 us against
+the low vref, once vddd passes about 0.58 V; a tester counts only after
+the supplies have settled. At ss every Gear or trapezoidal setting tried stopped
+between 0.67 and 0.96 ms (design note 5.12); backward Euler reached the end
+and the part runs there, but the committed deck does not, so the ss ramp is
+listed as ``ramp_ss_cold``. The
+10 ns run at ff took 35 minutes.
