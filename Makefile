@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlists cosim model model-records layout companions pictures nodesets units signoff pending test sim clean \
         runs crossings $(CROSSING_BLOCKS:%=crossings-%) crossings-startup-cold sink-step drop-hot startup-offset \
-        overrange ratings integrator-rate lockout ramp plots flow datasheet dcstart-nodesets
+        overrange overrange-sink ratings integrator-rate lockout ramp plots flow datasheet dcstart-nodesets
 
 # Everything that a signoff run or sim reads: netlists, the counter library,
 # the model, the drawn blocks and their extracted companions
@@ -119,6 +119,7 @@ plots: $(BUILT)
 
 CROSSINGS := ss_m40C_3v6,ss_125C_2v7,ff_m40C_3v6,ff_125C_2v7,ss_m40C_2v7_bcs,ff_125C_3v6_wcs
 RUNS      := build/runs
+JOBS      := 4
 
 runs: crossings crossings-startup-cold sink-step drop-hot startup-offset overrange ratings integrator-rate lockout ramp
 
@@ -156,9 +157,33 @@ drop-hot: $(BUILT)
 startup-offset: $(BUILT)
 	signoff sim signoff/ensor_startup.toml startup_block --at offset=0.003,-0.003 --out $(RUNS)/startup_offset
 
-# Sensed current above full scale, and a 1 kohm short on vdds
+# Physical defects on vdds at the low-supply corners and at typical: a
+# resistive leak from 40 kohm to 500 ohm and a stuck-on sink from 0.1 to
+# 0.4 mA, 20 logarithmic steps each, judged against the healthy part as a
+# tester would, on vref and the rate together
+OVERRANGE_CORNERS := ss_m40C_2v7,ss_125C_2v7,ff_125C_2v7,tt_27C_3v3
+OVERRANGE_LEAKS   := 40k,31.8k,25.2k,20k,15.9k,12.6k,10k,7.96k,6.32k,5.02k,3.99k,3.16k,2.51k,2k,1.58k,1.26k,999,793,630,500
+OVERRANGE_STUCK   := 100u,108u,116u,124u,134u,144u,155u,167u,179u,193u,207u,223u,240u,258u,278u,299u,321u,346u,372u,400u
+
 overrange: $(BUILT)
-	signoff sim signoff/ensor.toml count --samples 0 --at sink=0.2m,0.4m,0.7m --out $(RUNS)/overrange
+	@mkdir -p $(RUNS)/overrange
+	signoff sim runs/overrange.toml overrange --corner $(OVERRANGE_CORNERS) -j $(JOBS) \
+	    --out $(RUNS)/overrange/healthy | tee $(RUNS)/overrange/healthy.log; \
+	    echo "signoff sim exit $${PIPESTATUS[0]}" >> $(RUNS)/overrange/healthy.log
+	signoff sim runs/overrange.toml overrange --corner $(OVERRANGE_CORNERS) --at leak=$(OVERRANGE_LEAKS) \
+	    -j $(JOBS) --out $(RUNS)/overrange/leak | tee $(RUNS)/overrange/leak.log; \
+	    echo "signoff sim exit $${PIPESTATUS[0]}" >> $(RUNS)/overrange/leak.log
+	signoff sim runs/overrange.toml overrange --corner $(OVERRANGE_CORNERS) --at stuck=$(OVERRANGE_STUCK) \
+	    -j $(JOBS) --out $(RUNS)/overrange/stuck | tee $(RUNS)/overrange/stuck.log; \
+	    echo "signoff sim exit $${PIPESTATUS[0]}" >> $(RUNS)/overrange/stuck.log
+	set -o pipefail; tclsh scripts/overrange.tcl --data $(RUNS)/overrange/data $(RUNS)/overrange/healthy.log \
+	    $(RUNS)/overrange/leak.log $(RUNS)/overrange/stuck.log | tee $(RUNS)/overrange/verdicts.txt
+	gnuplot -c plot/overrange.gp doc/img/plot_overrange.png $(RUNS)/overrange/data
+
+# Sensed current above full scale from an ideal sink, which can pull vdds
+# below ground as no defect can, and a 1 kohm short on vdds
+overrange-sink: $(BUILT)
+	signoff sim signoff/ensor.toml count --samples 0 --at sink=0.2m,0.4m,0.7m --out $(RUNS)/overrange_sink
 	signoff sim signoff/ensor.toml leak --at leak=1k --out $(RUNS)/short
 
 # Whole circuit through a 67 uA sink step at ff, -40 C and 3.6 V with bcs,

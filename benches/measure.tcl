@@ -621,6 +621,43 @@ proc measure::hysteresis {path supply turn} {
 }
 
 # ----------------------------------------------------------------------------
+# Tester reading
+# ----------------------------------------------------------------------------
+# Defect run: time, pulse, vref, vdds. A tester reads vref and the pulse
+# rate over [t0, t1]. The rate comes from the periods where three or more
+# edges fall in the window, and from the count where fewer do, so a part
+# that has stopped reads near zero.
+
+proc measure::tester {path supply t0 t1} {
+    if {$t1 <= $t0} {
+        error "the window ends at $t1 s, before it starts at $t0 s"
+    }
+    lassign [read_table $path 4] times pulse vref vdds
+    require_span $times $t0 $t1 "the record"
+
+    set edges {}
+    foreach edge [rising_edges $times $pulse [expr {0.5 * $supply}]] {
+        if {$edge >= $t0 && $edge <= $t1} { lappend edges $edge }
+    }
+    set count [llength $edges]
+    if {$count >= 3} {
+        set rate [expr {($count - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    } else {
+        set rate [expr {$count / ($t1 - $t0)}]
+    }
+
+    set inside {}
+    foreach t $times v $vdds {
+        if {$t >= $t0 && $t <= $t1} { lappend inside $v }
+    }
+    set lowest [tcl::mathfunc::min {*}$inside]
+    return [list rate_khz [expr {1e-3 * $rate}] \
+                 pulses $count \
+                 vref_v [average $times $vref $t0 $t1] \
+                 vdds_min_v $lowest]
+}
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 # tclsh benches/measure.tcl KIND FILE ?ARG ...?, where a relative FILE is
@@ -640,7 +677,7 @@ proc measure::main {argv} {
         }
     }
     switch -- $kind {
-        tc - line - psrr - settle - pm - iq - pulses - count - function - rate - mode - hysteresis - dcstart {
+        tc - line - psrr - settle - pm - iq - pulses - count - function - rate - mode - hysteresis - dcstart - tester {
             set figures [$kind {*}$files]
         }
         default {

@@ -939,6 +939,20 @@ but it is not understood; the ss ramp is listed as ``ramp_ss_cold``. The
 count bench of ``make crossings-integrator`` at ss, -40 C, 2.7 V with bcs
 passives stopped the same way at 64 us.
 
+5.13 Defect runs stopped in the same Q1 unit
+--------------------------------------------
+
+``make overrange`` ran 164 whole-circuit transients with steps of at most
+20 ns. Eleven of them, all at ss, -40 C, 2.7 V, stopped between 29 and
+58 us with "timestep too small" in the Q1 unit X184, as in note 5.12: the
+leak at 40 to 20 kohm and the stuck-on sink at 0.108, 0.116, 0.144, 0.155,
+0.24, 0.258 and 0.278 mA. The same decks run by hand with steps of at most
+5 ns reached 60 us in ten cases. The stuck-on sink at 0.24 mA stopped
+again at 41 us with 5 ns, and reached 60 us with backward Euler
+(``maxord=1``) at 20 ns. The bench keeps 20 ns, since the
+other 153 runs and every healthy run completed with it, and ``doc/runs.rst``
+marks the runs made by hand.
+
 6 Layout
 ========
 

@@ -395,8 +395,12 @@ fix and its cover.
      - Past full scale the sensor is biased from the rail it watches; the
        overrange record used an ideal sink.
      - minor
-     - Next: the overrange recorded with physical defects.
-     - Next; listed as ``overrange_band``.
+     - The overrange is recorded with physical defects that cannot pull
+       vdds below ground, a resistive leak and a stuck-on sink, judged on
+       vref and the count together as a tester does; no step escapes at
+       ss and ff at 2.7 V or at tt.
+     - ``make overrange`` (``doc/runs.rst`` section 4); the ideal-sink
+       record stays as ``make overrange-sink``.
    * - 40
      - No mission mode: the comparator fires for the life of the part,
        with its ripple on vref and its current.

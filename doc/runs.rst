@@ -250,11 +250,95 @@ is an inner node, not a rail, and the case is reported here only. The
 largest gate-bulk voltage is 3.62 V, on the integrator's M3 during start-up
 (gate low, body on vdda), which the list above does not count.
 
-4 Sensed current above full scale
-=================================
+4 Defects on the sensed rail
+============================
 
-``make overrange`` runs the count bench with the sink at 0.2, 0.4 and
-0.7 mA, and a 1 kohm short on vdds. Extra sink values were run with the
+``make overrange`` puts a physical defect on vdds from power-up and reads
+the part as a production tester does, on vref and the pulse rate together
+(``benches/overrange.sp``, judged by ``scripts/overrange.tcl``). Two defects
+are swept in 20 logarithmic steps each: a resistive leak to ground from
+40 kohm to 500 ohm, and a stuck-on transistor, a sink whose current
+saturates at 0.1 to 0.4 mA and falls to zero with vdds as a MOS sink's
+does. Neither can pull vdds below ground. The corners are the three at
+2.7 V (ss at -40 and 125 C, ff at 125 C) and tt, 27 C, 3.3 V. vref is
+averaged and the rate taken from the periods over 30 to 60 us. A part
+escapes when vref lies within 3% and the rate within 15% of the healthy
+part at the same corner.
+
+The run of 2026-12-24 simulated the core, OTA, start-up and mirror from
+their extracted layouts and the integrator from its schematic (circuits of
+commit 835a0de), 164 runs. Eleven runs at ss, -40 C stopped with
+"timestep too small" in a Q1 unit of the core, as the cold ramp does
+(section 12). Ten of them were run again by hand from the same deck with
+steps of at most 5 ns, and one (0.24 mA stuck-on) with backward Euler; the
+table marks them.
+
+The healthy parts read 0.6004 V and 186.4 kHz at ss, -40 C, 0.6014 V and
+190.1 kHz at ss, 125 C, 0.5952 V and 280.6 kHz at ff, 125 C, and 0.5985 V
+and 227.2 kHz at tt. The table gives the range of each defect over which
+the part reads in each way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Defect
+     - ss, -40 C, 2.7 V
+     - ss, 125 C, 2.7 V
+     - ff, 125 C, 2.7 V
+     - tt, 27 C, 3.3 V
+   * - Leak, rate at the cap (0.86 to 1.82 MHz)
+     - 40 to 12.6 kohm (40 to 20 kohm at 5 ns)
+     - 40 to 15.9 kohm
+     - 40 to 10 kohm
+     - 40 to 6.32 kohm
+   * - Leak, no pulse, vref good
+     - 10 kohm
+     - 12.6 and 10 kohm
+     - 7.96 and 6.32 kohm
+     - 5.02 to 3.16 kohm
+   * - Leak, vref more than 3% off
+     - 7.96 kohm to 500 ohm
+     - 7.96 kohm to 500 ohm
+     - 5.02 kohm to 500 ohm
+     - 2.51 kohm to 500 ohm
+   * - Stuck-on, rate at the cap
+     - 0.1 to 0.155 mA (0.108, 0.116, 0.144 and 0.155 mA at 5 ns)
+     - 0.1 to 0.134 mA
+     - 0.1 to 0.193 mA
+     - 0.1 to 0.4 mA
+   * - Stuck-on, vref more than 3% off
+     - 0.167 to 0.4 mA (0.258 and 0.278 mA at 5 ns, 0.24 mA by backward Euler)
+     - 0.144 to 0.4 mA
+     - 0.207 to 0.4 mA
+     - none
+   * - Escapes
+     - none
+     - none
+     - none
+     - none
+
+No step escapes at any corner. A small leak or stuck-on sink adds its
+current to the sensed one and drives the rate to the cap. A larger one
+pulls vdds down until the lockout holds the pulse low while vref is still
+good, and beyond that the core loses its supply and vref collapses. The
+rate never passes through the healthy band with vref within 3%. The one
+reading inside the rate band, the stuck-on sink at 0.24 mA at ss, -40 C
+(168.5 kHz, 9.6% slow), has vref at 0.151 V and vdds at 0.61 V, so the
+vref check catches it. The ideal
+sink of section 4.1 read inside the band only with vdds at -0.12 V and
+vref at 0.118 V, which the tester's vref check flags, and which no defect
+above can produce. ``plot/overrange.gp`` draws both offsets against the
+defect at the 2.7 V corners (``doc/img/plot_overrange.png``).
+
+4.1 Ideal sink above full scale
+-------------------------------
+
+
+``make overrange-sink`` runs the count bench with an ideal current sink on
+vdds at 0.2, 0.4 and 0.7 mA, and a 1 kohm short on vdds. The ideal sink can
+pull vdds below ground, which no defect can, so this record shows the
+sensor past full scale, not a defect as a tester meets it. Extra sink values were run with the
 same bench to find where the rate falls. The rate is read from 70 to 80 us.
 
 .. list-table::
@@ -308,13 +392,14 @@ The points at 0.1 and 0.15 mA were run on 2026-12-23 with the same bench
 count of zero never passes. At ss the reference collapses from about
 0.15 mA, the rate is erratic up to 0.21 mA, and it falls through the
 healthy quiescent rate (0.18 MHz) between 0.22 and 0.24 mA before the
-lockout, so a part in that band can read as a good one (design note
-4.14). These figures are from the 1 um sense-gate diode. With the 1.5 um
+lockout, so on the rate alone a part in that band could read as a good
+one (design note 4.14). These figures are from the 1 um sense-gate diode. With the 1.5 um
 diode now drawn, the same bench at ss on commit 3d39370 gives 0.94 MHz at
 0.1 and 0.15 mA, 0.39 MHz at 0.2 mA and 0.54 MHz at 0.22 mA with ``vref``
 collapsed (0.6 to 0.7 V of ripple), 2 pulses (0.2 MHz) at 0.24 mA and no
 pulse at 0.26 mA (12 min wall, two cores). The band starts later but
-remains. The case is listed in ``signoff/pending``.
+remains on the rate alone. This record did not read vref at every
+point, and section 4 gives the defects as a tester meets them.
 
 5 Start-up with a forced offset
 ===============================

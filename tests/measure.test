@@ -586,6 +586,62 @@ test dcstart-columns {a record of another bench fails} -body {
     measure::dcstart [case line_1p5mv.dat] 1.2 10e-6 40e-6
 } -returnCodes error -match glob -result {*columns, expected 4}
 
+# ----------------------------------------------------------------------------
+# Tester reading
+# ----------------------------------------------------------------------------
+
+# Pulses at a rate from t0 on, vref steady, vdds dipping at 45 us
+proc write_tester {path rate t0 vref vdds dip} {
+    set rows [list [list 0.0 0.0 $vdds] [list 45e-6 0.0 $dip] [list 60e-6 0.0 $vdds]]
+    set period [expr {$rate > 0 ? 1.0 / $rate : 1.0}]
+    for {set t $t0} {$t < 59e-6} {set t [expr {$t + $period}]} {
+        foreach {dt level} [list 0 0.0 2e-9 1.2 [expr {0.1 * $period}] 1.2 \
+                [expr {0.1 * $period + 2e-9}] 0.0] {
+            lappend rows [list [expr {$t + $dt}] $level $vdds]
+        }
+    }
+    set fh [open $path w]
+    puts $fh " time            pulse           vref            vdds"
+    foreach row [lsort -real -index 0 $rows] {
+        lassign $row t level v
+        puts $fh [format " %.12e  %.6e  %.6e  %.6e" $t $level $vref $v]
+    }
+    close $fh
+}
+
+test tester-known {250 kHz, vref 0.6 V and vdds dipping to 2.9 V} -body {
+    set path [file join $scratch tester_known.dat]
+    write_tester $path 250e3 1e-6 0.6 3.2 2.9
+    set f [measure::tester $path 1.2 30e-6 60e-6]
+    list [near [figure $f rate_khz] 250 0.5] [figure $f pulses] \
+        [near [figure $f vref_v] 0.6 1e-6] [near [figure $f vdds_min_v] 2.9 1e-6]
+} -result {1 7 1 1}
+
+test tester-stopped {one pulse in the window reads as a count, not a period} -body {
+    set path [file join $scratch tester_stopped.dat]
+    write_tester $path 40e3 20e-6 0.12 -0.1 -0.1
+    set f [measure::tester $path 1.2 30e-6 60e-6]
+    list [near [figure $f rate_khz] 33.33 0.01] [figure $f pulses] [near [figure $f vdds_min_v] -0.1 1e-6]
+} -result {1 1 1}
+
+test tester-window {a window that ends before it starts fails} -body {
+    set path [file join $scratch tester_known.dat]
+    measure::tester $path 1.2 60e-6 30e-6
+} -returnCodes error -match glob -result {the window ends*}
+
+test tester-short {a record that ends before the window fails} -body {
+    set path [file join $scratch tester_known.dat]
+    measure::tester $path 1.2 30e-6 80e-6
+} -returnCodes error -match glob -result {the record covers*}
+
+test tester-garbled {a value that is no number fails} -body {
+    measure::tester [case hysteresis_garbled.dat] 1.2 10e-6 40e-6
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test tester-columns {a record of another bench fails} -body {
+    measure::tester [case line_1p5mv.dat] 1.2 10e-6 40e-6
+} -returnCodes error -match glob -result {*columns, expected 4}
+
 test cli-unknown {an unknown measurement exits non-zero} -body {
     exec tclsh [file join $here .. benches measure.tcl] gain [case line_1p5mv.dat]
 } -returnCodes error -match glob -result {*unknown measurement*}
