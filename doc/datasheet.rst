@@ -297,6 +297,21 @@ test removes.
    ``make plots``) and the model over 0 to 0.7 mA (``make model-records``).
    The model has no rail lockout.
 
+A defect on the sensed rail is read from vref and the count together. A
+small leak or stuck-on sink drives the count to its cap, a larger one pulls
+vdds down until the rail lockout holds ``pulse`` low, and beyond that vref
+collapses. No resistive leak from 40 kohm to 500 ohm and no stuck-on sink
+from 0.1 to 0.4 mA leaves vref within 3% and the count within 15% of the
+healthy part at ss and ff at 2.7 V or at tt (``make overrange``,
+``doc/runs.rst`` section 4, runs of 2026-12-24 with the integrator's
+schematic and the other blocks extracted).
+
+.. figure:: img/plot_overrange.png
+   :width: 90%
+
+   Rate and vref against a defect on vdds, offsets from the healthy part at
+   each 2.7 V corner, with the tester's 15% and 3% bands dashed.
+
 6 Typical Curves
 ================
 
@@ -408,9 +423,6 @@ Every row of the specification is met at the three sign-off corners, on the
 extracted blocks, in the run of section 4. The cases still open from the
 runs outside CI and from the design reviews are listed with their reasons
 and best figures in ``signoff/pending``. The ones that a user can meet are
-the 5 devices above their rating at 3.6 V (section 3), one extra pulse when
-the rail lockout releases, and a band of sink current at ss below the
-lockout (about 0.2 to 0.24 mA) in which the reference collapses and the
-rate is erratic, falling to the healthy quiescent rate near its top, so
-such a part can read as a good one. The last two were measured before the
-Schmitt reset path and not again.
+the 5 devices above their rating at 3.6 V (section 3) and one extra pulse
+when the rail lockout releases, measured before the Schmitt reset path and
+not again.
