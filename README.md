@@ -165,7 +165,7 @@ fails there.
 | The counter's pass flag without its count-above-zero term | `pass_without_count.patch` | row logic_bench (case `zero_sensor_off`), `signoff/ensor.toml` |
 
 Runs outside CI (crossings, device ratings and node excursions, a sink
-step and a 1 ms supply ramp when cold, sensed current above full scale,
+step and a 1 ms supply ramp when cold, defects on the sensed rail and an ideal sink above full scale,
 forced offset, hot drop and the integrator alone) are recorded in
 `doc/runs.rst`, failures included. The cases still open from those runs and
 from the design reviews are listed with their reasons in `signoff/pending`.
@@ -217,7 +217,8 @@ recorded in `doc/runs.rst`.
 |---|---|
 | `make -k crossings` | each block's shortest bench at the crossings of the ranges (`crossings-core` and the others one block each) |
 | `make ratings` | whole circuit at ff and 3.6 V, every device's largest terminal voltages against 3.3 V |
-| `make overrange` | sensed current above full scale, and a 1 kohm short on vdds |
+| `make overrange` | a resistive leak and a stuck-on sink on vdds at the 2.7 V corners and tt, judged on vref and count as a tester does |
+| `make overrange-sink` | an ideal sink above full scale, and a 1 kohm short on vdds |
 | `make startup-offset` | start-up with 3 mV of either sign on the OTA input |
 | `make drop-hot` | mirror drop at ff, 125 C and 2.7 V |
 | `make integrator-rate` | integrator alone: period, dead time and hold-off |
