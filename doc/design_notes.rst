@@ -697,7 +697,8 @@ the integrator alone, and neither was kept.
 In the whole circuit at ss, -40 C and 2.7 V the plateau is short: the count
 bench gives 0.938 MHz at 0.1 mA of sink, no pulse from 70 to 80 us at
 0.15 mA with ``vref`` down to 0.48 V, and an erratic 0.66 MHz at 0.2 mA with
-``vref`` collapsed. That fall belongs to ``overrange_band`` (note 4.14).
+``vref`` collapsed. That fall is the band of note 4.14, which a tester
+reading vref rejects (``doc/runs.rst`` section 4).
 
 4.14 Lockout after the copy has failed
 --------------------------------------

@@ -64,10 +64,10 @@ fix and its cover.
      - A 400 ns hold-off caps the rate at 2.5 MHz, a sticky ``over`` flag,
        and a count of zero never passes.
      - Counter RTL (zero never passes, sticky ``over``), row ``leak``
-       (1.5 kohm on vdds counts no pulse), ``make overrange`` (sensed
-       current to 0.7 mA and 1 kohm on vdds). At ss the rate falls through
-       the quiescent rate between 0.22 and 0.24 mA, listed as
-       ``overrange_band``.
+       (1.5 kohm on vdds counts no pulse), ``make overrange-sink`` (an
+       ideal sink to 0.7 mA and 1 kohm on vdds), and ``make overrange``
+       (a leak and a stuck-on sink on vdds, read on vref and count: no
+       escape at the 2.7 V corners or tt).
    * - 3
      - At -40 C an absolute threshold on ``va`` releases the start-up with
        the diodes off, and a part with the wrong offset sign settles with
@@ -292,9 +292,11 @@ fix and its cover.
        low-supply corner, and no threshold on the drop separates that from
        80 uA at ff, 125 C, 2.7 V (design note 4.14). A zero count never
        passes, but at ss the rate falls through the quiescent rate just
-       before the lockout trips.
-     - ``make overrange`` (``doc/runs.rst``); listed as
-       ``overrange_band``.
+       before the lockout trips. With a physical defect there, vref has
+       already collapsed, so a tester reading vref and the count together
+       rejects the part.
+     - ``make overrange`` (``doc/runs.rst`` section 4): no escape over a
+       leak of 40 kohm to 500 ohm and a stuck-on sink of 0.1 to 0.4 mA.
    * - 30
      - CPF pushes ``out2`` to -0.74 V at each reset at ff and 3.6 V, so MC1P
        sees 3.50 V gate-source for about 0.3 ns a pulse, and the MSC drain
