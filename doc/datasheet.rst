@@ -302,7 +302,7 @@ small leak or stuck-on sink drives the count to its cap, a larger one pulls
 vdds down until the rail lockout holds ``pulse`` low, and beyond that vref
 collapses. No resistive leak from 40 kohm to 500 ohm and no stuck-on sink
 from 0.1 to 0.4 mA leaves vref within 3% and the count within 15% of the
-healthy part at ss and ff at 2.7 V or at tt (``make overrange``,
+healthy part at ss and ff at 2.7 V or at tt, without mismatch (``make overrange``,
 ``doc/runs.rst`` section 4, runs of 2026-12-24 with the integrator's
 schematic and the other blocks extracted).
 

@@ -954,6 +954,17 @@ again at 41 us with 5 ns, and reached 60 us with backward Euler
 other 153 runs and every healthy run completed with it, and ``doc/runs.rst``
 marks the runs made by hand.
 
+5.14 Function bench past the time-out under load
+------------------------------------------------
+
+The CI runs of commits 835a0de and d9bfe91 on 2026-12-24 met every row but
+the two function rows, whose bench at tt had not finished after signoff's
+30-minute time-out for an ngspice run. Both ran on a machine with 9 to 14
+jobs on its 8 cores. The pulse source of its tester clock puts four
+breakpoints in every 50 ns period, each followed by short steps. The fix is a clock generated in
+the digital domain, which has no breakpoints on analog nodes. It is not yet
+on main, so the margin to the time-out depends on the load.
+
 6 Layout
 ========
 

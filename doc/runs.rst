@@ -318,7 +318,7 @@ the part reads in each way.
      - none
      - none
 
-No step escapes at any corner. A small leak or stuck-on sink adds its
+No step escapes at any corner. Mismatch was not simulated. A small leak or stuck-on sink adds its
 current to the sensed one and drives the rate to the cap. A larger one
 pulls vdds down until the lockout holds the pulse low while vref is still
 good, and beyond that the core loses its supply and vref collapses. The

@@ -100,6 +100,16 @@ proc overrange::write_data {folder points} {
     }
 }
 
+# Runs of one log, with a failure noted where signoff sim did not exit 0
+proc overrange::runs_of {path failures_name} {
+    upvar 1 $failures_name failures
+    lassign [read_log $path] status runs
+    if {$status != 0} {
+        lappend failures "signoff sim exited with $status for $path"
+    }
+    return $runs
+}
+
 proc overrange::main {argv} {
     set data ""
     if {[lindex $argv 0] eq "--data"} {
@@ -111,11 +121,7 @@ proc overrange::main {argv} {
     }
     set healthy {}
     set failures {}
-    lassign [read_log [lindex $argv 0]] status runs
-    if {$status != 0} {
-        lappend failures "signoff sim exited with $status for [lindex $argv 0]"
-    }
-    foreach run $runs {
+    foreach run [runs_of [lindex $argv 0] failures] {
         lassign $run corner defect value figures
         if {$defect ne ""} {
             error "the healthy log holds a defect run at $corner ($defect=$value)"
@@ -129,11 +135,7 @@ proc overrange::main {argv} {
     set escapes {}
     set points {}
     foreach path [lrange $argv 1 end] {
-        lassign [read_log $path] status runs
-        if {$status != 0} {
-            lappend failures "signoff sim exited with $status for $path"
-        }
-        foreach run $runs {
+        foreach run [runs_of $path failures] {
             lassign $run corner defect value figures
             if {$defect eq ""} {
                 error "a defect log holds a healthy run at $corner: $path"
