@@ -77,7 +77,9 @@ The analog top cell ``ensor`` has the pins below.
    * - vdds
      - inout
      - vdd - 0.25 V or more
-     - sensed rail, for a bench sink and later loads
+     - sensed rail, for a bench sink and later loads; no load during
+       power-up: a load present through the supply ramp delays the start-up
+       beyond 20 us at ss
    * - pulse
      - output
      - vddd levels
@@ -91,8 +93,11 @@ In counting mode the integrator and comparator run and ``pulse`` follows the
 sensed current. In mission mode the sensor is parked: the integrator is
 held in reset, the comparator, the hold-off and their bias are off and
 ``pulse`` is low, while the mirror stays in the supply path. A tester
-raises ``sense_en`` before it counts, and the first pulse follows one full
-integration from the reset level.
+raises ``sense_en`` before it counts. After power-up the pulses begin only
+once the mirror's copy has started, later than the start-up of vref, so a
+tester opens a window only after the first pulse. The first pulse follows
+one full integration from the reset level when ``sense_en`` rises on a part
+whose copy is already running.
 
 The counter ``ensor_counter`` has the ports below. It resets asynchronously
 and releases synchronously, and the pulse input is asynchronous.
@@ -153,12 +158,14 @@ The supplies below are the specification's ranges. The kit rates its hv MOS
 at 3.3 V between any two terminals. ``make ratings`` (the whole circuit on
 the schematics of its five blocks, at ff, 125 C and 3.6 V and at ss, -40 C
 and 2.7 V, run of 2026-12-24, ``doc/runs.rst`` section 3) finds 5 devices above that rating
-at the 3.6 V end and none at 2.7 V: the mirror's copy cascode MK (up to
-3.59 V drain to source during start-up) and clamp MCL (3.42 V gate to
-drain during start-up), and the start-up's MCL, MR and MS3 (3.42 V drain to
-source once released). None of them is in the integrator, and the case
-stands in ``signoff/pending``. No node goes more than 0.20 V beyond its
-rails in that run, and the row ``excursion`` holds every node within 0.3 V
+at the 3.6 V end and none at 2.7 V: the mirror's copy cascode MK, its clamp
+MCL (3.42 V gate to drain during start-up), and the start-up's MCL, MR and
+MS3 (3.42 V drain to source once released). The list comes from counting
+mode. Parked, the mirror's MK and the integrator's MEB1 stay above the
+rating for as long as the part is parked, and MK also returns above it at
+every reset while counting. The case stands in ``signoff/pending``. No
+node goes more than 0.20 V beyond its rails in that run, and the row
+``excursion`` holds every node within 0.3 V
 of its rails over power-up, both modes and both mode changes.
 
 .. list-table::
@@ -170,7 +177,7 @@ of its rails over power-up, both modes and both mode changes.
      - Note
    * - vdd, vdda to vss
      - 3.6 V
-     - 5 devices above 3.3 V at 3.6 V, see above
+     - devices above 3.3 V at 3.6 V, parked and while counting, see above
    * - vddd to vss
      - 1.32 V
      - the specification's maximum
@@ -335,7 +342,8 @@ drawn again with it.
 .. figure:: img/plot_startup.png
    :width: 90%
 
-   Start-up after a 10 us supply ramp at tt, -40 and 125 C (bench startup).
+   Start-up after a 10 us supply ramp, vdds unloaded, at tt, -40 and 125 C
+   (bench startup).
 
 7 Model
 =======
@@ -423,6 +431,6 @@ Every row of the specification is met at the three sign-off corners, on the
 extracted blocks, in the run of section 4. The cases still open from the
 runs outside CI and from the design reviews are listed with their reasons
 and best figures in ``signoff/pending``. The ones that a user can meet are
-the 5 devices above their rating at 3.6 V (section 3) and one extra pulse
-when the rail lockout releases, measured before the Schmitt reset path and
-not again.
+the devices above their rating at 3.6 V, parked and while counting
+(section 3), and one extra pulse when the rail lockout releases, measured
+before the Schmitt reset path and not again.

@@ -22,11 +22,12 @@ a MIM instead of a hysteresis current, hold-off from a ramp), and findings
 29 to 33 come from one more reviewer who read the specification, the plan
 and the loop as built, with block runs of the integrator alone. That
 reviewer did not run the whole circuit, mismatch or the crossings. Finding
-34 comes from the attempts on findings 27 to 31, and findings 35 to 41 from
-a reading of the drawn circuit. A finding is covered when the row, bench or
-run named in the last column exists and runs in CI or as a recorded make
-target (``doc/runs.rst``). A finding that is covered but not mended stands
-in ``signoff/pending``.
+34 comes from the attempts on findings 27 to 31, findings 35 to 41 from
+a reading of the drawn circuit, and finding 42 from a reading of the
+datasheet. A finding is covered when the row, bench or run named in the
+last column exists and runs in CI or as a recorded make target
+(``doc/runs.rst``). A finding that is covered but not mended stands in
+``signoff/pending``.
 
 2 Findings
 ==========
@@ -419,3 +420,9 @@ fix and its cover.
      - minor
      - Next: the integrator drawn as the fifth block.
      - Next; signoff's own table.
+   * - 42
+     - Datasheet gave counting-mode stress as start-up only, allowed vdds
+       loads at power-up and gave no wait before the first count.
+     - minor
+     - Words in datasheet sections 2 and 3, pin tables.
+     - None; ``make ratings`` runs counting mode only.

@@ -196,7 +196,11 @@ sits in (vdd, vdda, vdds or vddd), and apart from those, a diffusion above
 an inner well such as vlg. The run of 2026-12-24 on commit a9a0b77, at
 ff, 125 C, 3.6 V and at ss, -40 C, 2.7 V, finds five devices above the
 rating at ff and none at ss. On 2026-12-23, with CPF in the integrator,
-the list held fourteen and ``out2`` went to -0.72 V.
+the list held fourteen and ``out2`` went to -0.72 V. The run holds the part
+in counting mode. Parked, the mirror's MK and the integrator's MEB1 stay
+above the rating for as long as the part is parked, and MK also returns
+above it at every reset while counting; MEB1 is not in the run's list, so
+its row gives the case in words.
 
 .. list-table::
    :header-rows: 1
@@ -211,7 +215,12 @@ the list held fourteen and ``out2`` went to -0.72 V.
      - 1.65
      - 3.21
      - 3.59
-     - during start-up, while ``iout`` is low
+     - parked, and at every reset while counting
+   * - Integrator MEB1
+     - 
+     - above 3.3
+     - above 3.3
+     - parked
    * - Mirror MCL
      - 2.99
      - 3.42

@@ -17,7 +17,7 @@ namespace eval datasheet {
         line        "Line regulation"                 "2.7 to 3.6 V"                         "2 max"      extracted
         psrr        "PSRR"                            "10 kHz"                               "45 min"     extracted
         iq          "Supply current"                  "vdd and vdda, no sink, tt only"       "40 max"     extracted
-        startup     "Start-up time to 1%"             "10 us ramp, -40 and 125 C, 10 samples" "20 max"    extracted
+        startup     "Start-up time to 1%"             "10 us ramp, vdds unloaded, -40 and 125 C, 10 samples" "20 max" extracted
         startup_final "Start-up final error"          "against 0.6 V, 10 samples"            "10 max"     extracted
         ota_pm      "Core loop phase margin"          ""                                     "45 min"     extracted
         drop        "Sensing mirror drop"             "80 uA sensed"                         "0.25 max"   extracted

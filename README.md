@@ -37,7 +37,7 @@ The top cell `ensor` has the pins below.
 | vddd | supply | 1.08 to 1.32 V | pulse output stage and counter |
 | vss | ground | 0 V | |
 | vref | output | 0.6 V | reference output, gate loads only (1 pF in every bench) |
-| vdds | inout | vdd - 0.25 V or more | sensed rail, for a bench sink and later loads |
+| vdds | inout | vdd - 0.25 V or more | sensed rail, for a bench sink and later loads; no load during power-up: a load present through the supply ramp delays the start-up beyond 20 us at ss |
 | pulse | output | vddd levels | one pulse per integrator reset, low in mission mode |
 | sense_en | input | vddd levels | high: counting mode; low: mission mode |
 
@@ -103,7 +103,7 @@ layout from the stock flow. The DC and AC rows run the part in mission mode
 | Line regulation | 2 mV at most | 0.171 mV | ff | extracted | met |
 | PSRR at 10 kHz | 45 dB at least | 63.7 dB | ff | extracted | met |
 | Supply current, typical | 40 uA at most | 33.6 uA | tt | extracted | met |
-| Start-up, 10 samples at -40 and 125 C | 20 us at most | 18.17 us | ss, 125 C, sample 5 | extracted | met |
+| Start-up, vdds unloaded, 10 samples at -40 and 125 C | 20 us at most | 18.17 us | ss, 125 C, sample 5 | extracted | met |
 | OTA loop phase margin | 45 deg at least | 54.4 deg | ff | extracted | met |
 | Mirror drop at 80 uA | 0.25 V at most | 0.163 V | ss | extracted | met |
 | Regulation phase margin | 45 deg at least | 52.4 deg | ss | extracted | met |
@@ -216,7 +216,7 @@ recorded in `doc/runs.rst`.
 | Target | Run |
 |---|---|
 | `make -k crossings` | each block's shortest bench at the crossings of the ranges (`crossings-core` and the others one block each) |
-| `make ratings` | whole circuit at ff and 3.6 V, every device's largest terminal voltages against 3.3 V |
+| `make ratings` | whole circuit in counting mode at ff and 3.6 V, every device's largest terminal voltages against 3.3 V |
 | `make overrange` | a resistive leak and a stuck-on sink on vdds at the 2.7 V corners and tt, judged on vref and count as a tester does |
 | `make overrange-sink` | an ideal sink above full scale, and a 1 kohm short on vdds |
 | `make startup-offset` | start-up with 3 mV of either sign on the OTA input |
