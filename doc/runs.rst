@@ -199,8 +199,9 @@ rating at ff and none at ss. On 2026-12-23, with CPF in the integrator,
 the list held fourteen and ``out2`` went to -0.72 V. The run holds the part
 in counting mode. Parked, the mirror's MK and the integrator's MEB1 stay
 above the rating for as long as the part is parked, and MK also returns
-above it at every reset while counting; MEB1 is not in the run's list, so
-its row gives the case in words.
+above it at every reset while counting. No run of this record parks the
+part, so MEB1, which is not in the run's list, has its row in words and
+without figures.
 
 .. list-table::
    :header-rows: 1
